@@ -1,0 +1,21 @@
+Pixel channel: supply power at rest
+.include $ROOT/benches/sensor.spice
+.include $ROOT/benches/bias.spice
+.include $ROOT/benches/settings.spice
+.include $ROOT/spice/channel.spice
+.include $ROOT/benches/fixture.spice
+.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.5 ramp=0
+
+.control
+set threshold_e = 1000
+.endc
+.include $ROOT/benches/threshold.ctl
+.control
+alterparam rsten = 1
+reset
+tran 1n 2u
+meas tran supply_current avg i(vdd) from=1u to=2u
+let channel_uw = -supply_current * v(vdd)[0] * 1e6
+echo "channel_uw = $&channel_uw"
+.endc
+.end

@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+TARGET_E = 1000.0
+WINDOW_E = 150.0
+CODES = tuple(range(16))
+ZERO_CODES = (7, 8)  # half a step either side of no DAC offset
+CALIBRATION_E = 5000.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SearchError(Exception):
+    pass
+
+
+# NGSPICE CONTROL
+CALIBRATE = """
+alterparam charge = 5000
+alterparam vth = 1.5
+reset
+tran 0.05n 45n
+meas tran base_out avg v(xchannel.csa_out) from=14n to=19n
+meas tran peak_out max v(xchannel.csa_out) from=20n to=45n
+meas tran base_follower avg v(xchannel.follower_out) from=14n to=19n
+meas tran peak_follower max v(xchannel.follower_out) from=20n to=45n
+let half = v(vdd)[0] / 2
+echo "calibration $&base_out $&peak_out $&base_follower $&peak_follower"
+set half = $&half
+set base_out = $&base_out
+let gain_out = (peak_out - base_out) / 5000
+set gain_out = $&gain_out
+let gain_follower = (peak_follower - base_follower) / 5000
+set gain_follower = $&gain_follower
+let vth = base_follower + 1000 * gain_follower
+set vth = $&vth
+alterparam charge = 0
+"""
+
+# A code whose trip point lies outside the sweep is reported with the CSA
+# output at that end, so it reads as a bound and never as a found trip.
+SWEEP = """
+alterparam code = {code}
+alterparam vth = $vth
+reset
+dc iprobe -8n 2.8n 20p
+let final = length(v(hit)) - 1
+let hit_first = v(hit)[0]
+let hit_last = v(hit)[$&final]
+let out_first = v(xchannel.csa_out)[0]
+let out_last = v(xchannel.csa_out)[$&final]
+if hit_first > $half
+  echo "code {code} below $&out_first"
+else
+  if hit_last < $half
+    echo "code {code} above $&out_last"
+  else
+    meas dc out_trip find v(xchannel.csa_out) when v(hit)=$half rise=1
+    echo "code {code} trip $&out_trip"
+    set trip{code} = $&out_trip
+    unlet out_trip
+  end
+end
+"""
+
+# The mismatch-free channel places VTH so that codes 7 and 8 sit either side
+# of the target, as the chip's global threshold tune does for the matrix mean.
+PLACE = """
+repeat 3
+{sweeps}
+  let mean_threshold = (($trip7 + $trip8) / 2 - $base_out) / $gain_out
+  let vth = $vth + ({target} - mean_threshold) * $gain_follower
+  set vth = $&vth
+end
+echo "placed $vth"
+"""
+
+
+def plain_header(text):
+    """The mismatch-free twin of a mismatch header."""
+    return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+
+
+def deck(header, netlist, root, control):
+    includes = [header, netlist] + [root / name for name in (
+        "benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
+        "spice/channel.spice", "benches/fixture.spice")]
+    lines = ["* Threshold trim search"] + [f".include {path}" for path in includes]
+    lines += [".param charge=0 range=0 rsten=0 mask=0 code=8 vth=1.5 ramp=0",
+              ".control", control, ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise SearchError(f"ngspice stopped with exit code {done.returncode} in {name}")
+    check_log(output)
+    return output
+
+
+# MEASUREMENT
+def check_log(text):
+    """Refuse a run whose operating point fell back to a transient or whose measure failed."""
+    if re.search(r"(?i)transient op", text):
+        raise SearchError("an operating point converged only by the transient fallback")
+    failed = re.search(r"(?im)^.*(meas\w*.*failed|error.*measure|no such vector).*$", text)
+    if failed:
+        raise SearchError(f"a measure found nothing: {failed[0].strip()}")
+    stopped = re.search(r"(?im)^\s*error[: ].*$", text)
+    if stopped:
+        raise SearchError(f"ngspice reported: {stopped[0].strip()}")
+
+
+def parse_calibration(text):
+    """Baseline and gain (V/e-) at the CSA output from the calibration hit."""
+    found = re.findall(rf"(?m)^calibration ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise SearchError(f"expected one calibration line, found {len(found)}")
+    base_out, peak_out, base_follower, peak_follower = map(float, found[0])
+    gain = (peak_out - base_out) / CALIBRATION_E
+    if not gain > 0:
+        raise SearchError(f"the calibration hit gave no gain ({gain:g} V/e-)")
+    return base_out, gain
+
+
+def parse_placed(text):
+    found = re.findall(rf"(?m)^placed ({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise SearchError(f"expected one placed threshold line, found {len(found)}")
+    return float(found[0])
+
+
+def parse_codes(text):
+    """Each code's trip point at the CSA output: (kind, volts), kind trip, below or above."""
+    codes = {}
+    for line in text.splitlines():
+        if not line.startswith("code "):
+            continue
+        match = re.fullmatch(rf"code (\d+) (trip|below|above) ({NUMBER})\s*", line)
+        if not match:
+            raise SearchError(f"unreadable line: {line!r}")
+        code = int(match[1])
+        if code not in CODES or code in codes:
+            raise SearchError(f"code {code} is out of range or given twice")
+        codes[code] = (match[2], float(match[3]))
+    missing = [code for code in CODES if code not in codes]
+    if missing:
+        raise SearchError(f"no trip point for codes {missing}")
+    return codes
+
+
+def thresholds(codes, base_out, gain):
+    """Threshold in electrons of each code: trip point less baseline, over the gain."""
+    return {code: (kind, (volts - base_out) / gain) for code, (kind, volts) in codes.items()}
+
+
+def best_code(levels, target=TARGET_E):
+    """The code whose found threshold lies nearest the target; the lower code on a tie."""
+    found = [(abs(electrons - target), code) for code, (kind, electrons) in levels.items() if kind == "trip"]
+    if not found:
+        raise SearchError("no code has its trip point inside the sweep")
+    return min(found)[1]
+
+
+def untrimmed(levels):
+    kinds = {levels[code][0] for code in ZERO_CODES}
+    if kinds != {"trip"}:
+        raise SearchError(f"codes {ZERO_CODES} have no trip point inside the sweep")
+    return sum(levels[code][1] for code in ZERO_CODES) / len(ZERO_CODES)
+
+
+def figures(levels, target=TARGET_E, window=WINDOW_E):
+    code = best_code(levels, target)
+    error = levels[code][1] - target
+    return {"trimmed_ok": int(abs(error) <= window), "untrimmed_e": untrimmed(levels),
+            "trimmed_error_e": error, "code": code}
+
+
+# SEARCH
+def main():
+    root = pathlib.Path.cwd()
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+
+    nominal_header = folder / "nominal_header.spice"
+    nominal_header.write_text(plain_header(header.read_text()))
+    sweeps = "".join(SWEEP.format(code=code) for code in ZERO_CODES)
+    place = PLACE.format(sweeps=sweeps, target=TARGET_E)
+    nominal = run(folder, "nominal", deck(nominal_header, netlist, root, CALIBRATE + place))
+    vth = parse_placed(nominal)
+
+    control = CALIBRATE + f"set vth = {vth!r}\n" + "".join(SWEEP.format(code=code) for code in CODES)
+    sample = run(folder, "sample", deck(header, netlist, root, control))
+    base_out, gain = parse_calibration(sample)
+    levels = thresholds(parse_codes(sample), base_out, gain)
+
+    print(f"VTH placed at {vth:.5f} V on the mismatch-free channel")
+    print(f"baseline {base_out:.5f} V, gain {gain * 1e6:.2f} uV/e- at the CSA output")
+    for code, (kind, electrons) in sorted(levels.items()):
+        print(f"code {code:2d}: {electrons:8.1f} e-" + ("" if kind == "trip" else f" ({kind} the sweep)"))
+    for name, value in figures(levels).items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SearchError, KeyError, OSError) as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,127 @@
+Design review of the channel plan
+=================================
+
+The plan of the channel was reviewed before any circuit was drawn. Each
+finding below is a concrete failing case worked through the plan, with the fix
+that the plan took and the bench or run that now covers it. Findings R1 to R8
+and the minor ones come from the first review; S1 and S2 come from a second
+reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A 2 nA delay current on a 50 fF node gives 15 us instead of 15 ns, so a
+       10 ke- hit keeps HIT high for about 720 ns and the reset never starts.
+     - serious
+     - About 1 uA on a 25 fF MIM node, flowing only while the node falls.
+     - recovery bench (delay_ns), recovery rows at every corner
+   * - R2
+     - At the slow corner 4 ns at 100 nA between the threshold crossing and
+       the switch opening (2.5 ke-) lands the output 1.5 to 3 ke- under the
+       baseline, which the weak feedback cannot repair by 60 ns.
+     - serious
+     - I_RST of 70 nA, and the interval from crossing to steering held to
+       0 to 2 ke- at every corner.
+     - recovery bench (landing_e, residual_e) at ss_cold and ss_hot
+   * - R3
+     - A switch on the source side of the reset source leaves a tail of about
+       C*UT/t into IN (0.9 to 3.8 ke-) after it opens.
+     - serious
+     - The reset source never switches off. Its drain is steered between IN
+       and VDUMP, with a half-size dummy on IN.
+     - recovery_baseline row, and feedthrough_e of the recovery bench (RSTB
+       toggled with no hit)
+   * - R4
+     - A 2 uA tail that also sinks 1.5 uA of DAC current leaves 0.25 uA per
+       side, so the comparator falls late on the reset ramp and a 1.3 ke- hit
+       at a 1.0 ke- threshold never fires.
+     - serious
+     - A 3.5 uA tail (pair plus DAC full scale), power recounted at 27 uW.
+     - 1.5 ke- hit of the hits bench (row function), recovery rows
+   * - R5
+     - At 1.08 V, ss, -20 C a follower sized like M0 and a diode-connected
+       mirror leave the comparator pair about 0 V from drain to source.
+     - serious
+     - A wide follower in deep weak inversion (VSG at most 0.42 V there) and
+       a long, wide PMOS load against a shorter pair.
+     - trim rows at ss_cold (every code up to the top one)
+   * - R6
+     - The baseline rises by UT*ln(I_FB/(I_FB - I_L)), so leakage near I_FB
+       moves the threshold far sooner than assumed, and above I_FB there is
+       no rest state.
+     - serious
+     - I_FB of 3 nA, 100 pA of leakage in every bench.
+     - trim bench with leakage present; the threshold against leakage sweep is
+       not built yet and is listed in signoff/pending
+   * - R7
+     - The trim search visited codes under the baseline, where the reset makes
+       the operating point fail and a failed measure keeps the last value.
+     - serious
+     - The search runs with the reset and MASK low and reads each trip point
+       by a DC sweep against the measured baseline (negative under it). It
+       fails on a transient operating point or an empty measure. MASK is a
+       channel port that holds HIT low.
+     - trim rows; the masked-pixel case of the hits bench; tests of the trim
+       measurement
+   * - R8
+     - The plan's CI took about 40 minutes on 2 cores before faults.
+     - serious
+     - DC sweeps in the trim search, no fault on the trim row.
+     - the duration that .ci/run prints
+   * - m1
+     - The fold sink needs about 0.1 V of overdrive, so its noise approaches
+       M0's and the sum is 115 to 135 e-.
+     - minor
+     - The 180 e- row holds. The 120 e- stretch row is at risk.
+     - noise bench (enc_e)
+   * - m2
+     - 60 dB of open-loop gain loses about 5 % of the gain, not 4 %.
+     - minor
+     - Accepted, the worst-case gain is still about 29 uV/e-.
+     - gain bench
+   * - m3
+     - The configuration register had no area budget.
+     - minor
+     - Shadow stage in latches, budget 800 um2.
+     - not built yet (configuration logic, listed in signoff/pending)
+   * - m4
+     - Steered DAC currents always give an odd offset, so no code is zero.
+     - minor
+     - VTH is placed between codes 7 and 8.
+     - trim bench (untrimmed_e is the mean of codes 7 and 8)
+   * - m5
+     - The start-up bench must run with RSTEN high and IN at either rail.
+     - minor
+     - Both starts are run.
+     - startup bench
+   * - m6
+     - Cf2's free plate drifts while range 1 is selected.
+     - minor
+     - It is held at VBL while RANGE is low.
+     - gain bench (range 2 after range 1)
+   * - S1
+     - A 1.2 ke- hit at a 1.0 ke- threshold decays through the threshold at
+       about 12 e-/ns while the noise (115 to 135 e- rms) changes within
+       5 ns, so HIT can drop and rise again and one hit reads as two.
+       Transients are noiseless and cannot show it.
+     - serious
+     - While a hit waits for its reset (HOLD, from HIT's rise until the reset
+       current switches on) the comparator's trip point is lowered by about
+       400 e-, and it is restored before the reset ramp, so the landing
+       budget is unchanged.
+     - estimate from the noise bench in the datasheet; hits bench
+   * - S2
+     - The configuration reset leaves every pixel masked, and MASK also kept
+       the reset off. At ff_hot with IN starting at VSS only I_FB charges the
+       input, about 49 us against the 20 us start-up limit.
+     - serious
+     - The reset delay is fed from the comparator ahead of the MASK gate, so
+       MASK silences only HIT and RSTEN stops endless resets.
+     - startup bench, run with the reset configuration (masked)

@@ -1,0 +1,135 @@
+import pytest
+
+BASE = 0.38
+GAIN = 32e-6  # V/e- at the CSA output
+STEP = 130.0  # e- a code
+
+
+def log(trim, levels, kinds=None):
+    """An ngspice log of a sample whose thresholds (e-) are known."""
+    kinds = kinds or {}
+    lines = [f"calibration {BASE:.6e} {BASE + trim.CALIBRATION_E * GAIN:.6e} 7.1e-01 8.5e-01"]
+    for code, electrons in levels.items():
+        lines.append(f"code {code} {kinds.get(code, 'trip')} {BASE + electrons * GAIN:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def ladder(offset):
+    return {code: 1000.0 + offset + (code - 7.5) * STEP for code in range(16)}
+
+
+def measure(trim, text):
+    base, gain = trim.parse_calibration(text)
+    return trim.thresholds(trim.parse_codes(text), base, gain)
+
+
+# KNOWN ANSWERS
+def test_calibration_gives_baseline_and_gain(trim):
+    base, gain = trim.parse_calibration(log(trim, ladder(0)))
+    assert base == pytest.approx(BASE)
+    assert gain == pytest.approx(GAIN, rel=1e-6)
+
+
+def test_thresholds_of_a_known_ladder(trim):
+    levels = measure(trim, log(trim, ladder(-310.0)))
+    assert levels[0][1] == pytest.approx(1000 - 310 - 7.5 * STEP, abs=0.01)
+    assert levels[15][1] == pytest.approx(1000 - 310 + 7.5 * STEP, abs=0.01)
+
+
+def test_figures_of_a_known_ladder(trim):
+    result = trim.figures(measure(trim, log(trim, ladder(-310.0))))
+    assert result["untrimmed_e"] == pytest.approx(690.0, abs=0.01)
+    assert result["code"] == 10  # 690 + 2.5 steps = 1015
+    assert result["trimmed_error_e"] == pytest.approx(15.0, abs=0.01)
+    assert result["trimmed_ok"] == 1
+
+
+def test_a_trip_under_the_baseline_reads_negative(trim):
+    levels = measure(trim, log(trim, ladder(-2200.0)))
+    assert levels[0][1] < 0
+    assert levels[0][1] == pytest.approx(-2175.0, abs=0.01)
+
+
+def test_sample_out_of_trim_range_is_not_ok(trim):
+    result = trim.figures(measure(trim, log(trim, ladder(1200.0))))
+    assert result["code"] == 0
+    assert result["trimmed_error_e"] == pytest.approx(1200 - 7.5 * STEP, abs=0.01)
+    assert result["trimmed_ok"] == 0
+
+
+# BEST CODE IN BOTH ORDERS
+@pytest.mark.parametrize("near, far", [(960.0, 1060.0), (1040.0, 940.0)])
+def test_best_code_is_the_nearest_in_either_order(trim, near, far):
+    forward = {3: ("trip", near), 4: ("trip", far)}
+    backward = {4: ("trip", near), 3: ("trip", far)}
+    assert trim.best_code(forward) == 3
+    assert trim.best_code(dict(reversed(list(backward.items())))) == 4
+
+
+def test_a_bound_is_never_chosen(trim):
+    levels = {5: ("below", 1001.0), 6: ("trip", 1300.0), 7: ("above", 999.0)}
+    assert trim.best_code(levels) == 6
+
+
+def test_untrimmed_needs_both_middle_codes(trim):
+    levels = measure(trim, log(trim, ladder(0), kinds={7: "below"}))
+    with pytest.raises(trim.SearchError):
+        trim.untrimmed(levels)
+
+
+# MISSING OR GARBLED OUTPUT
+def test_missing_code_fails(trim):
+    levels = ladder(0)
+    del levels[9]
+    with pytest.raises(trim.SearchError, match="9"):
+        trim.parse_codes(log(trim, levels))
+
+
+def test_missing_calibration_fails(trim):
+    text = log(trim, ladder(0)).split("\n", 1)[1]
+    with pytest.raises(trim.SearchError):
+        trim.parse_calibration(text)
+
+
+def test_garbled_code_line_fails(trim, cases):
+    with pytest.raises(trim.SearchError, match="unreadable"):
+        trim.parse_codes((cases / "trim_garbled.log").read_text())
+
+
+def test_repeated_code_fails(trim):
+    text = log(trim, ladder(0)) + "code 4 trip 3.9e-01\n"
+    with pytest.raises(trim.SearchError, match="twice"):
+        trim.parse_codes(text)
+
+
+def test_empty_output_fails(trim):
+    with pytest.raises(trim.SearchError):
+        trim.parse_codes("")
+    with pytest.raises(trim.SearchError):
+        trim.parse_placed("")
+
+
+def test_transient_fallback_fails(trim, cases):
+    with pytest.raises(trim.SearchError, match="transient"):
+        trim.check_log((cases / "trim_fallback.log").read_text())
+
+
+def test_failed_measure_fails(trim, cases):
+    with pytest.raises(trim.SearchError, match="measure"):
+        trim.check_log((cases / "trim_failed_measure.log").read_text())
+
+
+def test_clean_log_passes(trim):
+    trim.check_log(log(trim, ladder(0)))
+
+
+# HEADER
+def test_plain_header_drops_only_the_mismatch_suffix(trim):
+    header = (".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+              ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
+              ".lib /kit/cornerDIO.lib dio_ss\n"
+              ".option seed=2\n")
+    plain = trim.plain_header(header)
+    assert "mos_ss\n" in plain and "res_wcs\n" in plain and "dio_ss\n" in plain
+    assert "mismatch" not in plain
+    assert ".option seed=2" in plain
