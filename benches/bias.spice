@@ -4,33 +4,31 @@
 * references follow the supply while it ramps up and are constant above 90% of
 * it, so the solver never sits on the kink.
 .subckt bias VBN VCASN VBP VCASP VBRST VDUMP VBL VFB VBIFB VBSF VBCMP VBDAC VBDLY VDD VSS
-* CSA AND ELECTRODE BIAS
-* Reference currents into diode-connected replicas of the pixel devices.
-* Each pin goes out through 5 kohm with a 300 fF bypass at the pin.
 
-* sink, replica 8u/4u is 1/4 of XM1 (32u/4u), 3.75 uA for 15 uA
-Bbn VDD vbn_r i={3.75u*min(1, 1.1*v(VDD, VSS)/vdd)}
-XMBN vbn_r vbn_r VSS VSS sg13_lv_nmos w=8u l=4u ng=2 m=1
+* CSA AND ELECTRODE BIAS
+* sink, replica 8u/3u is 1/8 of XM1 (64u/3u), 3 uA for 24 uA
+Bbn VDD vbn_r i={3u*min(1, 1.1*v(VDD, VSS)/vdd)}
+XMBN vbn_r vbn_r VSS VSS sg13_lv_nmos w=8u l=3u ng=2 m=1
 Rbn vbn_r VBN 5k
 Cbn VBN VSS 300f
 
-* n cascode, replica equal to XM2 at 3 uA, 220 mV under its source sets the fold node
-Bcn VDD vcasn_r i={3u*min(1, 1.1*v(VDD, VSS)/vdd)}
-XMBCN vcasn_r vcasn_r vcasn_s VSS sg13_lv_nmos w=8u l=2u ng=2 m=1
-Rcns vcasn_s VSS 73.3k
+* n cascode, replica equal to XM2 at 3.5 uA, 220 mV under its source sets the fold node
+Bcn VDD vcasn_r i={3.5u*min(1, 1.1*v(VDD, VSS)/vdd)}
+XMBCN vcasn_r vcasn_r vcasn_s VSS sg13_lv_nmos w=4u l=1u ng=2 m=1
+Rcns vcasn_s VSS 62.9k
 Rcn vcasn_r VCASN 5k
 Ccn VCASN VSS 300f
 
-* p load, replica equal to XM3 at 3 uA
-Bbp vbp_r VSS i={3u*min(1, 1.1*v(VDD, VSS)/vdd)}
-XMBP vbp_r vbp_r VDD VDD sg13_lv_pmos w=8u l=2u ng=2 m=1
+* p load, replica equal to XM3 at 3.5 uA
+Bbp vbp_r VSS i={3.5u*min(1, 1.1*v(VDD, VSS)/vdd)}
+XMBP vbp_r vbp_r VDD VDD sg13_lv_pmos w=6u l=2u ng=2 m=1
 Rbp vbp_r VBP 5k
 Cbp VBP VSS 300f
 
-* p cascode, replica equal to XM4 at 3 uA, 150 mV of headroom for the load
-Rcps VDD vcasp_s 50k
-XMBCP vcasp_r vcasp_r vcasp_s VDD sg13_lv_pmos w=4u l=0.5u ng=1 m=1
-Bcp vcasp_r VSS i={3u*min(1, 1.1*v(VDD, VSS)/vdd)}
+* p cascode, replica equal to XM4 at 3.5 uA, 150 mV of headroom for the load
+Rcps VDD vcasp_s 42.9k
+XMBCP vcasp_r vcasp_r vcasp_s VDD sg13_lv_pmos w=2u l=0.25u ng=1 m=1
+Bcp vcasp_r VSS i={3.5u*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rcp vcasp_r VCASP 5k
 Ccp VCASP VSS 300f
 
@@ -40,14 +38,14 @@ Bbr vbrst_r VSS i={700n*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rbr vbrst_r VBRST 5k
 Cbr VBRST VSS 300f
 
-* dump level, replica 4u/0.25u is 1/10 of the input device XM0 (40u/0.25u), 1.2 uA for 12 uA
+* dump level, replica 4u/0.25u is 1/10 of the input device XM0 (40u/0.25u), 2.05 uA for 20.5 uA
 XMBD vdump_r vdump_r VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 m=1
-Bbd vdump_r VSS i={1.2u*min(1, 1.1*v(VDD, VSS)/vdd)}
+Bbd vdump_r VSS i={2.05u*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rbd vdump_r VDUMP 5k
 Cbd VDUMP VSS 300f
 
 * feedback source, replica is 10 copies of the elbias PMOS at 30 nA for 3 nA
-XMBI vbifb_r vbifb_r VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1 m=10
+XMBI vbifb_r vbifb_r VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 m=10
 Bbi vbifb_r VSS i={30n*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rbi vbifb_r VBIFB 5k
 Cbi VBIFB VSS 300f
@@ -70,14 +68,14 @@ Rbsf vbsf_r VBSF 5k
 Cbsf VBSF VSS 300f
 
 * COMPARATOR BIAS
-* VBCMP: 1 uA into a replica of the gain-stage sink M7 (w=2u l=2u), tail M3 runs at 4x, clamp sink M9 at about 1/4
-ibcmp VDD vbcmp_diode 1u
+* VBCMP: 1 uA into a 2u/2u replica, so the tail XM3 (8u/2u) sinks 4 uA and each bleeder 0.25 uA
+Bbcmp VDD vbcmp_diode i={1u*min(1, 1.1*v(VDD, VSS)/vdd)}
 xmbcmp vbcmp_diode vbcmp_diode VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 rbcmp vbcmp_diode VBCMP 5k
 cbcmp VBCMP VSS 300f
 
 * VBDAC: 400 nA out of four DAC units in parallel (w=1u l=8u), so one unit carries 100 nA
-ibdac vbdac_diode VSS 400n
+Bbdac vbdac_diode VSS i={400n*min(1, 1.1*v(VDD, VSS)/vdd)}
 xmbdac vbdac_diode vbdac_diode VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=4
 rbdac vbdac_diode VBDAC 5k
 cbdac VBDAC VDD 300f

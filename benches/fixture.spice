@@ -5,9 +5,14 @@
 * own supply, so vdd carries the channel alone.
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 vsupply_bias vdd_bias 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
-xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vdd_bias 0 bias
+xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb_bias vbifb vbsf vbcmp vbdac vbdly vdd_bias 0 bias
+
+* BASELINE SHIFT
+* In DC the CSA output follows the feedback gate one to one, so a threshold
+* search sweeps this source to move the output across the trip point.
+vshift vfb vfb_bias dc 0
 xsensor elec 0 sensor charge={charge}
-iprobe elec 0 dc 0
+iprobe elec 0 dc 0 ac 1
 xsettings trim0 trim1 trim2 trim3 range rsten mask vdd_bias 0 settings code={code} range={range} rsten={rsten} mask={mask}
 
 * THRESHOLD LINE

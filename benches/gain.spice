@@ -4,10 +4,9 @@ Pixel channel: CSA gain for 5 ke- hits in both ranges
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=5000 range=0 rsten=1 mask=0 code=8 vth=1.5 ramp=0
+.param charge=5000 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0
 
-* The threshold is out of reach, so the reset stays idle and the peak is the
-* CSA's alone.
+* The reset is off, so the peak is the CSA's alone.
 .control
 tran 0.05n 50n
 meas tran base_r1 avg v(xchannel.csa_out) from=14n to=19n

@@ -4,7 +4,7 @@ Pixel channel: ENC in range 1 at the follower output, reset off
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=5000 range=0 rsten=0 mask=0 code=8 vth=1.5 ramp=0
+.param charge=5000 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0
 
 * ngspice's devices are silent in a transient, so the ENC is the integrated
 * output noise of .noise divided by the peak response to one electron, both

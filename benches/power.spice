@@ -4,7 +4,7 @@ Pixel channel: supply power at rest
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.5 ramp=0
+.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.2 ramp=0
 
 .control
 set threshold_e = 1000

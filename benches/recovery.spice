@@ -4,7 +4,7 @@ Pixel channel: recovery after a 10 ke- range-1 hit
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=10000 range=0 rsten=1 mask=0 code=8 vth=1.5 ramp=0
+.param charge=10000 range=0 rsten=1 mask=0 code=8 vth=1.2 ramp=0
 
 * FEEDTHROUGH OF THE STEERING SWITCH
 * Two idle front ends see RSTB low for 2 ns and 4 ns with no hit. The reset
@@ -33,13 +33,13 @@ set threshold_e = 1000
 alterparam rsten = 1
 alterparam charge = 10000
 reset
-tran 0.05n 100n
+tran 0.05n 120n
 meas tran hit_rise when v(hit)=$half rise=1
 meas tran hit_fall when v(hit)=$half fall=last
-meas tran hit_end find v(hit) at=99n
+meas tran hit_end find v(hit) at=119n
 meas tran reset_on when v(xchannel.rstb)=$half fall=1
 meas tran out_end find v(xchannel.csa_out) at=80n
-meas tran out_landing min v(xchannel.csa_out) from=$&hit_fall to=80n
+meas tran out_landing min v(xchannel.csa_out) from=$&reset_on to=120n
 
 let comparator_low_ns = (hit_fall - 20n) * 1e9
 if hit_end > $half

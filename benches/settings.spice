@@ -1,13 +1,15 @@
 * CONFIGURATION BITS
 * Each bit follows the supply, so it ramps with it at power-up, and reaches
-* its pin through 2 kohm and a short wire like a register output.
+* its pin through 2 kohm and a short wire like a register output. RSTEN rises
+* 1 ns into a transient and is low in DC: with the reset enabled the operating
+* point holds a loop through the comparator that Newton cannot solve.
 .subckt settings TRIM0 TRIM1 TRIM2 TRIM3 RANGE RSTEN MASK VDD VSS code=8 range=0 rsten=1 mask=0
 Btrim0 t0 VSS v={v(VDD)*(floor(code/1)-2*floor(code/2))}
 Btrim1 t1 VSS v={v(VDD)*(floor(code/2)-2*floor(code/4))}
 Btrim2 t2 VSS v={v(VDD)*(floor(code/4)-2*floor(code/8))}
 Btrim3 t3 VSS v={v(VDD)*(floor(code/8)-2*floor(code/16))}
 Brange r0 VSS v={v(VDD)*range}
-Brsten e0 VSS v={v(VDD)*rsten}
+Brsten e0 VSS v={v(VDD)*rsten*min(1, max(0, (time - 1n)/0.2n))}
 Bmask m0 VSS v={v(VDD)*mask}
 Rtrim0 t0 TRIM0 2k
 Rtrim1 t1 TRIM1 2k

@@ -4,7 +4,7 @@ Pixel channel: power-up with the reset configuration
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=0 range=0 rsten=1 mask=1 code=8 vth=1.5 ramp=0 start=0
+.param charge=0 range=0 rsten=1 mask=1 code=8 vth=1.2 ramp=0 start=0
 
 * INPUT HELD AT A RAIL
 * The electrode starts at VSS or VDD and is let go once the supply is up.

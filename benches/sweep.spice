@@ -4,7 +4,7 @@ Pixel channel: charge sweep of both ranges
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.5 ramp=0
+.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.2 ramp=0
 
 * The sweep starts at 1 ke-, so the threshold is placed at 600 e- (above four
 * times the ENC) to let the smallest hit fire.

@@ -2,14 +2,14 @@
 * Sets vth so that the channel trips at $threshold_e electrons in range 1,
 * and leaves gain_out (V/e- at the CSA output), gain_follower, base_out and
 * vth as shell variables. The trip point is found as the trim search does it,
-* by a DC sweep of the input current with the reset off, so the comparator's
+* by a DC sweep of the baseline with the reset off, so the comparator's
 * own offset and the DAC's half step are included.
 .control
 alterparam range = 0
 alterparam rsten = 0
 alterparam mask = 0
 alterparam charge = 5000
-alterparam vth = 1.5
+alterparam vth = 1.2
 reset
 
 * calibration hit, comparator out of reach
@@ -33,7 +33,7 @@ alterparam charge = 0
 repeat 2
   alterparam vth = $vth
   reset
-  dc iprobe -8n 2.8n 20p
+  dc vshift -60m 130m 0.5m
   meas dc cal_out_trip find v(xchannel.csa_out) when v(hit)=$half rise=1
   let cal_threshold = (cal_out_trip - $base_out) / $gain_out
   let cal_vth = $vth + ($threshold_e - cal_threshold) * $gain_follower

@@ -20,7 +20,7 @@ class SearchError(Exception):
 # NGSPICE CONTROL
 CALIBRATE = """
 alterparam charge = 5000
-alterparam vth = 1.5
+alterparam vth = 1.2
 reset
 tran 0.05n 45n
 meas tran base_out avg v(xchannel.csa_out) from=14n to=19n
@@ -46,7 +46,7 @@ SWEEP = """
 alterparam code = {code}
 alterparam vth = $vth
 reset
-dc iprobe -8n 2.8n 20p
+dc vshift -60m 130m 0.5m
 let final = length(v(hit)) - 1
 let hit_first = v(hit)[0]
 let hit_last = v(hit)[$&final]
@@ -89,7 +89,7 @@ def deck(header, netlist, root, control):
         "benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
         "spice/channel.spice", "benches/fixture.spice")]
     lines = ["* Threshold trim search"] + [f".include {path}" for path in includes]
-    lines += [".param charge=0 range=0 rsten=0 mask=0 code=8 vth=1.5 ramp=0",
+    lines += [".param charge=0 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0",
               ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -18,21 +18,25 @@ C {ipin.sym} 40 -300 0 0 {name=p11 lab=VBCMP}
 C {ipin.sym} 40 -270 0 0 {name=p12 lab=VBDAC}
 C {iopin.sym} 40 -240 0 0 {name=p13 lab=VDD}
 C {iopin.sym} 40 -210 0 0 {name=p14 lab=VSS}
-T {equal currents at the trip point, so the offset is R times the DAC current difference} 200 -760 0 0 0.2 0.2 {}
-T {wide load keeps 0.15 V on the pair at ss 1.08 V -20 C, top code} 200 -680 0 0 0.2 0.2 {}
-T {20 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
-T {4 uA: pair 1.9 uA, DAC 1.5 uA, hold 0.6 uA} 440 -120 0 0 0.2 0.2 {}
-T {1 uA sink} 840 -370 0 0 0.2 0.2 {}
-T {D2 clamp: holds D2 about 45 mV above its trip level during a hit.} 1000 -740 0 0 0.2 0.2 {}
-T {Without it D2 rises to VDD and the reset ramp has to slew it back, which adds about 7 ns to the fall delay.} 1000 -720 0 0 0.2 0.2 {}
-T {M8 is half of M6 against a 1/8 sink} 1060 -610 0 0 0.2 0.2 {}
-T {n-well on VDD, a well on D2 would load it} 1060 -250 0 0 0.2 0.2 {}
+T {equal currents at the trip point, so the offset is R times the DAC current difference} 200 -900 0 0 0.2 0.2 {}
+T {wide loads keep 0.15 V on the pair at ss 1.08 V -20 C, top code} 200 -680 0 0 0.2 0.2 {}
+T {about 18 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
+T {4.5 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA} 440 -120 0 0 0.2 0.2 {}
+T {250 nA bleeds keep the load diodes alive while one side is off} 200 -860 0 0 0.2 0.2 {}
+T {X is the only high-impedance node, keep it small} 700 -680 0 0 0.2 0.2 {}
+T {M12 holds X one VGS above Y during a hit, so X waits at the inverter threshold for the reset ramp.} 1100 -180 0 0 0.2 0.2 {}
+T {M19 holds X about one VGS under INN at rest, which shortens the swing on a small hit.} 1100 -140 0 0 0.2 0.2 {}
+T {TRIP unmasked, OUT = NOR(Y, MASK)} 1500 -700 0 0 0.2 0.2 {}
 T {100 nA units, one instance each for matching} 200 120 0 0 0.2 0.2 {}
 T {bit set steers to SRC1 and raises the threshold} 200 470 0 0 0.2 0.2 {}
-T {600 nA into SRC2 lowers the trip point by about 12 mV} 1500 120 0 0 0.2 0.2 {}
-T {parked in the tail when HOLD is low, so the pair current does not step} 1500 470 0 0 0.2 0.2 {}
-T {OUT = decision and not MASK, TRIP unmasked} 1200 -380 0 0 0.2 0.2 {}
-T {INPUT PAIR} 200 -700 0 0 0.4 0.4 {}
+T {600 nA into SRC2 lowers the trip point by about 12 mV} 2600 120 0 0 0.2 0.2 {}
+T {parked in the tail while HGATE is high} 2850 470 0 0 0.2 0.2 {}
+T {HOLD reaches the switch only through CH, so no DC path leads from HOLD to the trip point.} 2600 560 0 0 0.2 0.2 {}
+T {With a DC path the channel operating point fails whenever it rests near the trip point.} 2600 590 0 0 0.2 0.2 {}
+T {weak inverter, the slow edge keeps the switch kick off SRC2} 2950 720 0 0 0.2 0.2 {}
+T {about 1 nA pull to VDD, HGATE stays low for well over 20 ns} 3300 120 0 0 0.2 0.2 {}
+T {bottom plate on HOLDB, 10 percent of CH} 1300 780 0 0 0.2 0.2 {}
+T {INPUT PAIR} 200 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 320 -430 0 1 {name=l2 sig_type=std_logic lab=D1}
@@ -43,10 +47,10 @@ C {lab_pin.sym} 480 -400 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {lab_pin.sym} 520 -430 0 1 {name=l6 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 520 -370 0 1 {name=l7 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 520 -400 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 320 -280 0 0 {name=R1 w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 -280 0 0 {name=R1 w=0.5e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -310 0 1 {name=l9 sig_type=std_logic lab=SRC1}
 C {lab_pin.sym} 320 -250 0 1 {name=l10 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/rppd.sym} 520 -280 0 0 {name=R2 w=0.5e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -280 0 0 {name=R2 w=0.5e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -310 0 1 {name=l11 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 520 -250 0 1 {name=l12 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M3 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -54,269 +58,331 @@ C {lab_pin.sym} 380 -150 0 0 {name=l13 sig_type=std_logic lab=VBCMP}
 C {lab_pin.sym} 420 -180 0 1 {name=l14 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -120 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M4 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -600 0 0 {name=l17 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 320 -630 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -570 0 1 {name=l19 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 320 -600 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M5 l=1u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 -600 0 0 {name=l21 sig_type=std_logic lab=D1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -600 0 0 {name=l21 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 520 -630 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -570 0 1 {name=l23 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 520 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {GAIN STAGE} 700 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 -600 0 0 {name=l25 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 820 -630 0 1 {name=l26 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 -570 0 1 {name=l27 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 820 -600 0 1 {name=l28 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=M7 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -380 0 0 {name=l29 sig_type=std_logic lab=VBCMP}
-C {lab_pin.sym} 820 -410 0 1 {name=l30 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 820 -350 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 -380 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -600 0 0 {name=l33 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1020 -630 0 1 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 -570 0 1 {name=l35 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 1020 -600 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M9 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -400 0 0 {name=l37 sig_type=std_logic lab=VBCMP}
-C {lab_pin.sym} 1020 -430 0 1 {name=l38 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 1020 -370 0 1 {name=l39 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 -400 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -250 0 0 {name=M10 l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -250 0 0 {name=l41 sig_type=std_logic lab=CLAMP}
-C {lab_pin.sym} 1020 -280 0 1 {name=l42 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1020 -220 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 -250 0 1 {name=l44 sig_type=std_logic lab=VDD}
-T {OUTPUT LOGIC} 1200 -700 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -600 0 0 {name=l45 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1320 -630 0 1 {name=l46 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -570 0 1 {name=l47 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 1320 -600 0 1 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -450 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -450 0 0 {name=l49 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1320 -480 0 1 {name=l50 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 1320 -420 0 1 {name=l51 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -450 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -650 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -650 0 0 {name=l53 sig_type=std_logic lab=MASK}
-C {lab_pin.sym} 1520 -680 0 1 {name=l54 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -620 0 1 {name=l55 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1520 -650 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -550 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -550 0 0 {name=l57 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1520 -580 0 1 {name=l58 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1520 -520 0 1 {name=l59 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1520 -550 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -450 0 0 {name=M15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -450 0 0 {name=l61 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1520 -480 0 1 {name=l62 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1520 -420 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 -450 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -450 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -450 0 0 {name=l65 sig_type=std_logic lab=MASK}
-C {lab_pin.sym} 1720 -480 0 1 {name=l66 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1720 -420 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 -450 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=MB1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -800 0 0 {name=l25 sig_type=std_logic lab=VBCMP}
+C {lab_pin.sym} 320 -830 0 1 {name=l26 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 320 -770 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -800 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -800 0 0 {name=MB2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -800 0 0 {name=l29 sig_type=std_logic lab=VBCMP}
+C {lab_pin.sym} 520 -830 0 1 {name=l30 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 520 -770 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 -800 0 1 {name=l32 sig_type=std_logic lab=VSS}
+T {MIRRORS} 700 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 820 -630 0 1 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 -570 0 1 {name=l35 sig_type=std_logic lab=X}
+C {lab_pin.sym} 820 -600 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -600 0 0 {name=l37 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1020 -630 0 1 {name=l38 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -570 0 1 {name=l39 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1020 -600 0 1 {name=l40 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -400 0 0 {name=l41 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1020 -430 0 1 {name=l42 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1020 -370 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 -400 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -400 0 0 {name=l45 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 820 -430 0 1 {name=l46 sig_type=std_logic lab=X}
+C {lab_pin.sym} 820 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {DECISION} 1200 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1280 -600 0 0 {name=l49 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 -630 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -570 0 1 {name=l51 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -400 0 0 {name=l53 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 -430 0 1 {name=l54 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 -370 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 -400 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -250 0 0 {name=l57 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 -280 0 1 {name=l58 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 -250 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 -250 0 0 {name=l61 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 1120 -280 0 1 {name=l62 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 -220 0 1 {name=l63 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1120 -250 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 -600 0 0 {name=l65 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1520 -630 0 1 {name=l66 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 -570 0 1 {name=l67 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 1520 -600 0 1 {name=l68 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -400 0 0 {name=l69 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1520 -430 0 1 {name=l70 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 1520 -370 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 -400 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -650 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -650 0 0 {name=l73 sig_type=std_logic lab=MASK}
+C {lab_pin.sym} 1720 -680 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 -620 0 1 {name=l75 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1720 -650 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1680 -550 0 0 {name=l77 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1720 -580 0 1 {name=l78 sig_type=std_logic lab=OUTP}
+C {lab_pin.sym} 1720 -520 0 1 {name=l79 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1720 -550 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 -400 0 0 {name=l81 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1720 -430 0 1 {name=l82 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1720 -370 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 -400 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 -400 0 0 {name=l85 sig_type=std_logic lab=MASK}
+C {lab_pin.sym} 1920 -430 0 1 {name=l86 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1920 -370 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 -400 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {THRESHOLD DAC} 200 50 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 200 0 0 {name=l69 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 220 170 0 1 {name=l70 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 230 0 1 {name=l71 sig_type=std_logic lab=DAC0}
-C {lab_pin.sym} 220 200 0 1 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 200 0 0 {name=l89 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 220 170 0 1 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 230 0 1 {name=l91 sig_type=std_logic lab=DAC0}
+C {lab_pin.sym} 220 200 0 1 {name=l92 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 200 0 0 {name=MU2 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 330 200 0 0 {name=l73 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 370 170 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 370 230 0 1 {name=l75 sig_type=std_logic lab=DAC1}
-C {lab_pin.sym} 370 200 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 330 200 0 0 {name=l93 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 370 170 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 370 230 0 1 {name=l95 sig_type=std_logic lab=DAC1}
+C {lab_pin.sym} 370 200 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=MU3 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 200 0 0 {name=l77 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 520 170 0 1 {name=l78 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 230 0 1 {name=l79 sig_type=std_logic lab=DAC1}
-C {lab_pin.sym} 520 200 0 1 {name=l80 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 200 0 0 {name=l97 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 520 170 0 1 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 230 0 1 {name=l99 sig_type=std_logic lab=DAC1}
+C {lab_pin.sym} 520 200 0 1 {name=l100 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 200 0 0 {name=MU4 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 630 200 0 0 {name=l81 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 670 170 0 1 {name=l82 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 670 230 0 1 {name=l83 sig_type=std_logic lab=DAC2}
-C {lab_pin.sym} 670 200 0 1 {name=l84 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 630 200 0 0 {name=l101 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 670 170 0 1 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 670 230 0 1 {name=l103 sig_type=std_logic lab=DAC2}
+C {lab_pin.sym} 670 200 0 1 {name=l104 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=MU5 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 200 0 0 {name=l85 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 820 170 0 1 {name=l86 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 230 0 1 {name=l87 sig_type=std_logic lab=DAC2}
-C {lab_pin.sym} 820 200 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 200 0 0 {name=l105 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 820 170 0 1 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 230 0 1 {name=l107 sig_type=std_logic lab=DAC2}
+C {lab_pin.sym} 820 200 0 1 {name=l108 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 200 0 0 {name=MU6 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 930 200 0 0 {name=l89 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 970 170 0 1 {name=l90 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 970 230 0 1 {name=l91 sig_type=std_logic lab=DAC2}
-C {lab_pin.sym} 970 200 0 1 {name=l92 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 930 200 0 0 {name=l109 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 970 170 0 1 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 970 230 0 1 {name=l111 sig_type=std_logic lab=DAC2}
+C {lab_pin.sym} 970 200 0 1 {name=l112 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 200 0 0 {name=MU7 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 200 0 0 {name=l93 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1120 170 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 230 0 1 {name=l95 sig_type=std_logic lab=DAC2}
-C {lab_pin.sym} 1120 200 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 200 0 0 {name=l113 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 1120 170 0 1 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 230 0 1 {name=l115 sig_type=std_logic lab=DAC2}
+C {lab_pin.sym} 1120 200 0 1 {name=l116 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 200 0 0 {name=MU8 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 200 0 0 {name=l97 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1270 170 0 1 {name=l98 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1270 230 0 1 {name=l99 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1270 200 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1230 200 0 0 {name=l117 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 1270 170 0 1 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1270 230 0 1 {name=l119 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1270 200 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 200 0 0 {name=MU9 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1380 200 0 0 {name=l101 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1420 170 0 1 {name=l102 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1420 230 0 1 {name=l103 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1420 200 0 1 {name=l104 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1380 200 0 0 {name=l121 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 1420 170 0 1 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 230 0 1 {name=l123 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1420 200 0 1 {name=l124 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 200 0 0 {name=MU10 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1530 200 0 0 {name=l105 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1570 170 0 1 {name=l106 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1570 230 0 1 {name=l107 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1570 200 0 1 {name=l108 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1530 200 0 0 {name=l125 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 1570 170 0 1 {name=l126 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1570 230 0 1 {name=l127 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1570 200 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 200 0 0 {name=MU11 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 200 0 0 {name=l109 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1720 170 0 1 {name=l110 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1720 230 0 1 {name=l111 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1720 200 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1680 200 0 0 {name=l129 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 1720 170 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 230 0 1 {name=l131 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1720 200 0 1 {name=l132 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 200 0 0 {name=MU12 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1830 200 0 0 {name=l113 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1870 170 0 1 {name=l114 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1870 230 0 1 {name=l115 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1870 200 0 1 {name=l116 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1830 200 0 0 {name=l133 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 1870 170 0 1 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1870 230 0 1 {name=l135 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1870 200 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 200 0 0 {name=MU13 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 200 0 0 {name=l117 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 2020 170 0 1 {name=l118 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2020 230 0 1 {name=l119 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 2020 200 0 1 {name=l120 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 200 0 0 {name=l137 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 2020 170 0 1 {name=l138 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 230 0 1 {name=l139 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 2020 200 0 1 {name=l140 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 200 0 0 {name=MU14 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2130 200 0 0 {name=l121 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 2170 170 0 1 {name=l122 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2170 230 0 1 {name=l123 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 2170 200 0 1 {name=l124 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2130 200 0 0 {name=l141 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 2170 170 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2170 230 0 1 {name=l143 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 2170 200 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MU15 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2280 200 0 0 {name=l125 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 2320 170 0 1 {name=l126 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2320 230 0 1 {name=l127 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 2320 200 0 1 {name=l128 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2280 200 0 0 {name=l145 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 2320 170 0 1 {name=l146 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 230 0 1 {name=l147 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 2320 200 0 1 {name=l148 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=MS1 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 400 0 0 {name=l129 sig_type=std_logic lab=TRIMB0}
-C {lab_pin.sym} 220 370 0 1 {name=l130 sig_type=std_logic lab=DAC0}
-C {lab_pin.sym} 220 430 0 1 {name=l131 sig_type=std_logic lab=SRC1}
-C {lab_pin.sym} 220 400 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 400 0 0 {name=l149 sig_type=std_logic lab=TRIMB0}
+C {lab_pin.sym} 220 370 0 1 {name=l150 sig_type=std_logic lab=DAC0}
+C {lab_pin.sym} 220 430 0 1 {name=l151 sig_type=std_logic lab=SRC1}
+C {lab_pin.sym} 220 400 0 1 {name=l152 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 350 400 0 0 {name=MS2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 330 400 0 0 {name=l133 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 370 370 0 1 {name=l134 sig_type=std_logic lab=DAC0}
-C {lab_pin.sym} 370 430 0 1 {name=l135 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 370 400 0 1 {name=l136 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 330 400 0 0 {name=l153 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 370 370 0 1 {name=l154 sig_type=std_logic lab=DAC0}
+C {lab_pin.sym} 370 430 0 1 {name=l155 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 370 400 0 1 {name=l156 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 400 0 0 {name=MS3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 400 0 0 {name=l137 sig_type=std_logic lab=TRIMB1}
-C {lab_pin.sym} 520 370 0 1 {name=l138 sig_type=std_logic lab=DAC1}
-C {lab_pin.sym} 520 430 0 1 {name=l139 sig_type=std_logic lab=SRC1}
-C {lab_pin.sym} 520 400 0 1 {name=l140 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 400 0 0 {name=l157 sig_type=std_logic lab=TRIMB1}
+C {lab_pin.sym} 520 370 0 1 {name=l158 sig_type=std_logic lab=DAC1}
+C {lab_pin.sym} 520 430 0 1 {name=l159 sig_type=std_logic lab=SRC1}
+C {lab_pin.sym} 520 400 0 1 {name=l160 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 650 400 0 0 {name=MS4 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 630 400 0 0 {name=l141 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 670 370 0 1 {name=l142 sig_type=std_logic lab=DAC1}
-C {lab_pin.sym} 670 430 0 1 {name=l143 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 670 400 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 630 400 0 0 {name=l161 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 670 370 0 1 {name=l162 sig_type=std_logic lab=DAC1}
+C {lab_pin.sym} 670 430 0 1 {name=l163 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 670 400 0 1 {name=l164 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MS5 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 400 0 0 {name=l145 sig_type=std_logic lab=TRIMB2}
-C {lab_pin.sym} 820 370 0 1 {name=l146 sig_type=std_logic lab=DAC2}
-C {lab_pin.sym} 820 430 0 1 {name=l147 sig_type=std_logic lab=SRC1}
-C {lab_pin.sym} 820 400 0 1 {name=l148 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 400 0 0 {name=l165 sig_type=std_logic lab=TRIMB2}
+C {lab_pin.sym} 820 370 0 1 {name=l166 sig_type=std_logic lab=DAC2}
+C {lab_pin.sym} 820 430 0 1 {name=l167 sig_type=std_logic lab=SRC1}
+C {lab_pin.sym} 820 400 0 1 {name=l168 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 400 0 0 {name=MS6 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 930 400 0 0 {name=l149 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 970 370 0 1 {name=l150 sig_type=std_logic lab=DAC2}
-C {lab_pin.sym} 970 430 0 1 {name=l151 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 970 400 0 1 {name=l152 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 930 400 0 0 {name=l169 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 970 370 0 1 {name=l170 sig_type=std_logic lab=DAC2}
+C {lab_pin.sym} 970 430 0 1 {name=l171 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 970 400 0 1 {name=l172 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=MS7 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1080 400 0 0 {name=l153 sig_type=std_logic lab=TRIMB3}
-C {lab_pin.sym} 1120 370 0 1 {name=l154 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1120 430 0 1 {name=l155 sig_type=std_logic lab=SRC1}
-C {lab_pin.sym} 1120 400 0 1 {name=l156 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 400 0 0 {name=l173 sig_type=std_logic lab=TRIMB3}
+C {lab_pin.sym} 1120 370 0 1 {name=l174 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1120 430 0 1 {name=l175 sig_type=std_logic lab=SRC1}
+C {lab_pin.sym} 1120 400 0 1 {name=l176 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 400 0 0 {name=MS8 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1230 400 0 0 {name=l157 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 1270 370 0 1 {name=l158 sig_type=std_logic lab=DAC3}
-C {lab_pin.sym} 1270 430 0 1 {name=l159 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 1270 400 0 1 {name=l160 sig_type=std_logic lab=VDD}
-T {HOLD SHIFT} 1500 50 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MH1 l=8u w=1u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 200 0 0 {name=l161 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 1620 170 0 1 {name=l162 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 230 0 1 {name=l163 sig_type=std_logic lab=HSRC}
-C {lab_pin.sym} 1620 200 0 1 {name=l164 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 0 {name=MH2 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 400 0 0 {name=l165 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 1620 370 0 1 {name=l166 sig_type=std_logic lab=HSRC}
-C {lab_pin.sym} 1620 430 0 1 {name=l167 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 1620 400 0 1 {name=l168 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 400 0 0 {name=MH3 l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1730 400 0 0 {name=l169 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1770 370 0 1 {name=l170 sig_type=std_logic lab=HSRC}
-C {lab_pin.sym} 1770 430 0 1 {name=l171 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1770 400 0 1 {name=l172 sig_type=std_logic lab=VDD}
-T {INPUT INVERTERS} 200 550 0 0 0.4 0.4 {}
+C {lab_pin.sym} 1230 400 0 0 {name=l177 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 1270 370 0 1 {name=l178 sig_type=std_logic lab=DAC3}
+C {lab_pin.sym} 1270 430 0 1 {name=l179 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 1270 400 0 1 {name=l180 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 650 0 0 {name=l173 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 220 620 0 1 {name=l174 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 680 0 1 {name=l175 sig_type=std_logic lab=TRIMB0}
-C {lab_pin.sym} 220 650 0 1 {name=l176 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MI2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 800 0 0 {name=l177 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 220 770 0 1 {name=l178 sig_type=std_logic lab=TRIMB0}
-C {lab_pin.sym} 220 830 0 1 {name=l179 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 800 0 1 {name=l180 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 650 0 0 {name=l181 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 220 620 0 1 {name=l182 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 680 0 1 {name=l183 sig_type=std_logic lab=TRIMB0}
+C {lab_pin.sym} 220 650 0 1 {name=l184 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 800 0 0 {name=l185 sig_type=std_logic lab=TRIM0}
+C {lab_pin.sym} 220 770 0 1 {name=l186 sig_type=std_logic lab=TRIMB0}
+C {lab_pin.sym} 220 830 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 800 0 1 {name=l188 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 650 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 650 0 0 {name=l181 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 420 620 0 1 {name=l182 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 680 0 1 {name=l183 sig_type=std_logic lab=TRIMB1}
-C {lab_pin.sym} 420 650 0 1 {name=l184 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MI4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 800 0 0 {name=l185 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 420 770 0 1 {name=l186 sig_type=std_logic lab=TRIMB1}
-C {lab_pin.sym} 420 830 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 800 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 380 650 0 0 {name=l189 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 420 620 0 1 {name=l190 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 680 0 1 {name=l191 sig_type=std_logic lab=TRIMB1}
+C {lab_pin.sym} 420 650 0 1 {name=l192 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 800 0 0 {name=l193 sig_type=std_logic lab=TRIM1}
+C {lab_pin.sym} 420 770 0 1 {name=l194 sig_type=std_logic lab=TRIMB1}
+C {lab_pin.sym} 420 830 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 800 0 1 {name=l196 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 650 0 0 {name=MI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 650 0 0 {name=l189 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 620 620 0 1 {name=l190 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 680 0 1 {name=l191 sig_type=std_logic lab=TRIMB2}
-C {lab_pin.sym} 620 650 0 1 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MI6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 800 0 0 {name=l193 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 620 770 0 1 {name=l194 sig_type=std_logic lab=TRIMB2}
-C {lab_pin.sym} 620 830 0 1 {name=l195 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=l196 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 650 0 0 {name=l197 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 620 620 0 1 {name=l198 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 680 0 1 {name=l199 sig_type=std_logic lab=TRIMB2}
+C {lab_pin.sym} 620 650 0 1 {name=l200 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MI6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 800 0 0 {name=l201 sig_type=std_logic lab=TRIM2}
+C {lab_pin.sym} 620 770 0 1 {name=l202 sig_type=std_logic lab=TRIMB2}
+C {lab_pin.sym} 620 830 0 1 {name=l203 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 800 0 1 {name=l204 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 650 0 0 {name=MI7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 650 0 0 {name=l197 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 820 620 0 1 {name=l198 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 680 0 1 {name=l199 sig_type=std_logic lab=TRIMB3}
-C {lab_pin.sym} 820 650 0 1 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MI8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 800 0 0 {name=l201 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 820 770 0 1 {name=l202 sig_type=std_logic lab=TRIMB3}
-C {lab_pin.sym} 820 830 0 1 {name=l203 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 800 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 650 0 0 {name=MI9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 650 0 0 {name=l205 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1020 620 0 1 {name=l206 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 680 0 1 {name=l207 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 1020 650 0 1 {name=l208 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MI10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 800 0 0 {name=l209 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1020 770 0 1 {name=l210 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 1020 830 0 1 {name=l211 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 800 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 650 0 0 {name=l205 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 820 620 0 1 {name=l206 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 680 0 1 {name=l207 sig_type=std_logic lab=TRIMB3}
+C {lab_pin.sym} 820 650 0 1 {name=l208 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MI8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 800 0 0 {name=l209 sig_type=std_logic lab=TRIM3}
+C {lab_pin.sym} 820 770 0 1 {name=l210 sig_type=std_logic lab=TRIMB3}
+C {lab_pin.sym} 820 830 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 800 0 1 {name=l212 sig_type=std_logic lab=VSS}
+T {HOLD SHIFT} 2600 50 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=MH1 l=8u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 200 0 0 {name=l213 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 2720 170 0 1 {name=l214 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 230 0 1 {name=l215 sig_type=std_logic lab=HSRC}
+C {lab_pin.sym} 2720 200 0 1 {name=l216 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 0 {name=MH2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 400 0 0 {name=l217 sig_type=std_logic lab=HGATE}
+C {lab_pin.sym} 2720 370 0 1 {name=l218 sig_type=std_logic lab=HSRC}
+C {lab_pin.sym} 2720 430 0 1 {name=l219 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 2720 400 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 400 0 0 {name=MH5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2830 400 0 0 {name=l221 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 2870 370 0 1 {name=l222 sig_type=std_logic lab=HSRC}
+C {lab_pin.sym} 2870 430 0 1 {name=l223 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 2870 400 0 1 {name=l224 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 650 0 0 {name=MH3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2880 650 0 0 {name=l225 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2920 620 0 1 {name=l226 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 680 0 1 {name=l227 sig_type=std_logic lab=HOLDB}
+C {lab_pin.sym} 2920 650 0 1 {name=l228 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 800 0 0 {name=MH4 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2880 800 0 0 {name=l229 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2920 770 0 1 {name=l230 sig_type=std_logic lab=HOLDB}
+C {lab_pin.sym} 2920 830 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 800 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3100 400 0 0 {name=CH model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 3100 370 0 1 {name=l233 sig_type=std_logic lab=HGATE}
+C {lab_pin.sym} 3100 430 0 1 {name=l234 sig_type=std_logic lab=HOLDB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 200 0 0 {name=MP1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3280 200 0 0 {name=l235 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 3320 170 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3320 230 0 1 {name=l237 sig_type=std_logic lab=HP1}
+C {lab_pin.sym} 3320 200 0 1 {name=l238 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3450 200 0 0 {name=MP2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3430 200 0 0 {name=l239 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 3470 170 0 1 {name=l240 sig_type=std_logic lab=HP1}
+C {lab_pin.sym} 3470 230 0 1 {name=l241 sig_type=std_logic lab=HP2}
+C {lab_pin.sym} 3470 200 0 1 {name=l242 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MP3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3580 200 0 0 {name=l243 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 3620 170 0 1 {name=l244 sig_type=std_logic lab=HP2}
+C {lab_pin.sym} 3620 230 0 1 {name=l245 sig_type=std_logic lab=HP3}
+C {lab_pin.sym} 3620 200 0 1 {name=l246 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3750 200 0 0 {name=MP4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3730 200 0 0 {name=l247 sig_type=std_logic lab=VBDAC}
+C {lab_pin.sym} 3770 170 0 1 {name=l248 sig_type=std_logic lab=HP3}
+C {lab_pin.sym} 3770 230 0 1 {name=l249 sig_type=std_logic lab=HGATE}
+C {lab_pin.sym} 3770 200 0 1 {name=l250 sig_type=std_logic lab=VDD}
 T {WIRE LOADS} 1300 550 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 670 0 1 {name=l213 sig_type=std_logic lab=SRC1}
-C {lab_pin.sym} 1300 730 0 1 {name=l214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 670 0 1 {name=l251 sig_type=std_logic lab=SRC1}
+C {lab_pin.sym} 1300 730 0 1 {name=l252 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 670 0 1 {name=l215 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 1400 730 0 1 {name=l216 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1500 670 0 1 {name=l217 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1500 730 0 1 {name=l218 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 670 0 1 {name=l219 sig_type=std_logic lab=XN}
-C {lab_pin.sym} 1600 730 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1400 670 0 1 {name=l253 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 1400 730 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1500 670 0 1 {name=l255 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1500 730 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 670 0 1 {name=l257 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1600 730 0 1 {name=l258 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 700 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 670 0 1 {name=l221 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1700 730 0 1 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1700 670 0 1 {name=l259 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1700 730 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 670 0 1 {name=l261 sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1800 730 0 1 {name=l262 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1900 670 0 1 {name=l263 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1900 730 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 1 {name=l265 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 2000 730 0 1 {name=l266 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2100 670 0 1 {name=l267 sig_type=std_logic lab=HGATE}
+C {lab_pin.sym} 2100 730 0 1 {name=l268 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C10 model=cparasitic C=16f spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 1 {name=l269 sig_type=std_logic lab=HOLDB}
+C {lab_pin.sym} 2200 730 0 1 {name=l270 sig_type=std_logic lab=VSS}
