@@ -32,9 +32,9 @@ Bcp vcasp_r VSS i={3.5u*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rcp vcasp_r VCASP 5k
 Ccp VCASP VSS 300f
 
-* reset source, replica is 10 copies of XM12 at 700 nA for 70 nA
+* reset source, replica is 10 copies of XM12 at 450 nA for 45 nA
 XMBR vbrst_r vbrst_r VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=10
-Bbr vbrst_r VSS i={700n*min(1, 1.1*v(VDD, VSS)/vdd)}
+Bbr vbrst_r VSS i={450n*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rbr vbrst_r VBRST 5k
 Cbr VBRST VSS 300f
 
@@ -68,7 +68,7 @@ Rbsf vbsf_r VBSF 5k
 Cbsf VBSF VSS 300f
 
 * COMPARATOR BIAS
-* VBCMP: 1 uA into a 2u/2u replica, so the tail XM3 (8u/2u) sinks 4 uA and each bleeder 0.25 uA
+* VBCMP: 1 uA into a 2u/2u replica, so the tail XM3 (12u/2u) sinks 6 uA and each bleeder 0.25 uA
 Bbcmp VDD vbcmp_diode i={1u*min(1, 1.1*v(VDD, VSS)/vdd)}
 xmbcmp vbcmp_diode vbcmp_diode VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 rbcmp vbcmp_diode VBCMP 5k

@@ -19,7 +19,7 @@ foreach q $charges_r1
   let above = v(hit) gt $half
   let last = length(above) - 1
   let before = last - 1
-  let rises = mean(above[1,$&last] gt above[0,$&before]) * last
+  let rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
   let gain = (peak - base) / $q
   let miss = (rises ne 1) or (abs(settled - base) gt 1000 * gain)
   let count = $missed + miss
@@ -44,7 +44,7 @@ foreach q $charges_r2
   let above = v(hit) gt $half
   let last = length(above) - 1
   let before = last - 1
-  let rises = mean(above[1,$&last] gt above[0,$&before]) * last
+  let rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
   let gain = (peak - base) / $q
   let miss = (rises ne 1) or (abs(settled - base) gt 1000 * gain)
   let count = $missed + miss

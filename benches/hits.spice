@@ -4,7 +4,15 @@ Pixel channel: hits of both ranges at every corner
 .include $ROOT/benches/settings.spice
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/fixture.spice
-.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.2 ramp=0
+.param charge=0 range=0 rsten=1 mask=0 code=8 vth=1.2 ramp=0 excursion=0 dip=30n gap=10n
+
+* NOISE EXCURSION
+* Transients are noiseless, so a small hit gets a three-sigma noise dip by
+* hand: 400 e- (three times 135 e- rms) leave the output at dip and come back
+* 10 ns later, twice the time over which the output noise changes, both while
+* the hit waits for its reset.
+iexcursion elec 0 pwl(0 0 {dip} 0 {dip+0.3n} {-excursion*1.602177e-19/1n} {dip+1n} {-excursion*1.602177e-19/1n}
++ {dip+1.3n} 0 {dip+gap} 0 {dip+gap+0.3n} {excursion*1.602177e-19/1n} {dip+gap+1n} {excursion*1.602177e-19/1n} {dip+gap+1.3n} 0)
 
 .control
 set threshold_e = 1000
@@ -29,10 +37,31 @@ tran 0.05n 200n
 let above = v(hit) gt $half
 let last = length(above) - 1
 let before = last - 1
-let rises = mean(above[1,$&last] gt above[0,$&before]) * last
+let rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
 let count = $missed + (rises gt 0)
 set missed = $&count
 echo "masked pixel under its baseline: HIT rises $&rises"
+
+* SMALL HIT WITH A NOISE DIP
+* The 1.5 ke- hit at the 1.0 ke- threshold dips under the threshold 3 ns
+* after HIT rises, and must still fire exactly once.
+alterparam mask = 0
+alterparam vth = $vth_placed
+alterparam charge = 1500
+alterparam excursion = 0
+reset
+tran 0.05n 100n
+meas tran small_rise when v(hit)=$half rise=1
+let dip_at = small_rise + 3n
+alterparam dip = $&dip_at
+alterparam excursion = 400
+reset
+tran 0.05n 100n
+let above = v(hit) gt $half
+let last = length(above) - 1
+let before = last - 1
+let excursion_rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
+echo "excursion_rises = $&excursion_rises"
 
 let nonlinearity_r1 = abs(($peak_r1 - $base_r1) / ($charge_r1 * $gain_r1) - 1) * 100
 let nonlinearity_r2 = abs(($peak_r2 - $base_r2) / ($charge_r2 * $gain_r2) - 1) * 100

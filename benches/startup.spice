@@ -11,7 +11,7 @@ Pixel channel: power-up with the reset configuration
 brail rail 0 v={v(vdd_bias) * start}
 vrelease release 0 pwl(0 {ramp} 1.1u {ramp} 1.2u 0)
 shold elec rail release 0 hold_switch
-.model hold_switch sw vt=0.5 ron=1k roff=1e15
+.model hold_switch sw vt=0.5 ron=1k roff=1e12
 
 * The supply ramps from zero to the corner's level in 1 us with the
 * configuration that the register's reset loads (TRIM 8, range 1, reset

@@ -19,9 +19,6 @@ class SearchError(Exception):
 
 # NGSPICE CONTROL
 CALIBRATE = """
-alterparam charge = 5000
-alterparam vth = 1.2
-reset
 tran 0.05n 45n
 meas tran base_out avg v(xchannel.csa_out) from=14n to=19n
 meas tran peak_out max v(xchannel.csa_out) from=20n to=45n
@@ -37,21 +34,26 @@ let gain_follower = (peak_follower - base_follower) / 5000
 set gain_follower = $&gain_follower
 let vth = base_follower + 1000 * gain_follower
 set vth = $&vth
-alterparam charge = 0
 """
 
-# A code whose trip point lies outside the sweep is reported with the CSA
-# output at that end, so it reads as a bound and never as a found trip.
+# A code whose trip point lies outside its window is reported with the CSA
+# output at that end, so it reads as a bound and never as a found trip. The
+# output follows vshift with the slope of the feedback device's body effect,
+# which the sweep of a middle code measures for the narrow windows after it.
 SWEEP = """
-alterparam code = {code}
-alterparam vth = $vth
-reset
-dc vshift -60m 130m 0.5m
+alter v.xsettings.vcode0 dc = {bit0}
+alter v.xsettings.vcode1 dc = {bit1}
+alter v.xsettings.vcode2 dc = {bit2}
+alter v.xsettings.vcode3 dc = {bit3}
+alter vth dc = $vth
+dc vshift {low} {high} {step}
 let final = length(v(hit)) - 1
 let hit_first = v(hit)[0]
 let hit_last = v(hit)[$&final]
 let out_first = v(xchannel.csa_out)[0]
 let out_last = v(xchannel.csa_out)[$&final]
+let shift = v(vfb, vfb_bias)
+let slope = (out_last - out_first) / (shift[$&final] - shift[0])
 if hit_first > $half
   echo "code {code} below $&out_first"
 else
@@ -59,17 +61,64 @@ else
     echo "code {code} above $&out_last"
   else
     meas dc out_trip find v(xchannel.csa_out) when v(hit)=$half rise=1
+    meas dc gate_trip find v(vfb) when v(hit)=$half rise=1
+    let shift_trip = gate_trip - v(vfb_bias)[0]
     echo "code {code} trip $&out_trip"
     set trip{code} = $&out_trip
+    set shift{code} = $&shift_trip
+    set slope = $&slope
     unlet out_trip
+    unlet gate_trip
   end
 end
 """
 
+# Codes 7 and 8 are swept wide, because the sample's offset is unknown. The
+# code nearest the target and its two neighbours follow in narrow windows
+# placed from the step between 7 and 8, as the ladder is nearly linear.
+def sweep(code, low, high, step):
+    bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
+    return SWEEP.format(code=code, low=low, high=high, step=step, **bits)
+
+
+MIDDLE = sweep(7, "-15m", "95m", "1m") + sweep(8, "-15m", "95m", "1m")
+
+NEIGHBOURS = """
+let level = $base_out + {target} * $gain_out
+let step_code = $trip8 - $trip7
+let centre = 7 + floor((level - $trip7) / step_code + 0.5)
+let centre = (centre lt 1) * 1 + (centre gt 14) * 14 + (centre ge 1) * (centre le 14) * centre
+set centre = $&centre
+"""
+
+NEIGHBOUR = """
+let offset_code = {code} - 7
+let middle_shift = $shift7 + offset_code * ($shift8 - $shift7)
+let low = middle_shift - {half_window} / $slope
+let high = middle_shift + {half_window} / $slope
+set low = $&low
+set high = $&high
+"""
+
+
+def neighbour_sweeps(target=None):
+    """Control text that sweeps the three codes around the predicted one, codes 7 and 8 aside."""
+    target = TARGET_E if target is None else target
+    lines = [NEIGHBOURS.format(target=target)]
+    for code in CODES:
+        if code in ZERO_CODES:
+            continue
+        lines.append(f"if abs($centre - {code}) < 1.5\n")
+        lines.append(NEIGHBOUR.format(code=code, half_window="0.010"))
+        lines.append(sweep(code, "$low", "$high", "0.5m"))
+        lines.append("end\n")
+    return "".join(lines)
+
+
 # The mismatch-free channel places VTH so that codes 7 and 8 sit either side
 # of the target, as the chip's global threshold tune does for the matrix mean.
 PLACE = """
-repeat 3
+repeat 1
 {sweeps}
   let mean_threshold = (($trip7 + $trip8) / 2 - $base_out) / $gain_out
   let vth = $vth + ({target} - mean_threshold) * $gain_follower
@@ -89,7 +138,7 @@ def deck(header, netlist, root, control):
         "benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
         "spice/channel.spice", "benches/fixture.spice")]
     lines = ["* Threshold trim search"] + [f".include {path}" for path in includes]
-    lines += [".param charge=0 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0",
+    lines += [".param charge=5000 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0",
               ".control", control, ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -139,7 +188,7 @@ def parse_placed(text):
 
 
 def parse_codes(text):
-    """Each code's trip point at the CSA output: (kind, volts), kind trip, below or above."""
+    """Each swept code's trip point at the CSA output: (kind, volts), kind trip, below or above."""
     codes = {}
     for line in text.splitlines():
         if not line.startswith("code "):
@@ -151,7 +200,7 @@ def parse_codes(text):
         if code not in CODES or code in codes:
             raise SearchError(f"code {code} is out of range or given twice")
         codes[code] = (match[2], float(match[3]))
-    missing = [code for code in CODES if code not in codes]
+    missing = [code for code in ZERO_CODES if code not in codes]
     if missing:
         raise SearchError(f"no trip point for codes {missing}")
     return codes
@@ -177,8 +226,20 @@ def untrimmed(levels):
     return sum(levels[code][1] for code in ZERO_CODES) / len(ZERO_CODES)
 
 
+def check_ladder(levels):
+    """The found trip points must rise with the code, or the DAC or the search is broken."""
+    found = sorted((code, electrons) for code, (kind, electrons) in levels.items() if kind == "trip")
+    for (low_code, low), (high_code, high) in zip(found, found[1:]):
+        if not high > low:
+            raise SearchError(f"code {high_code} trips at {high:.0f} e-, not above code {low_code} at {low:.0f} e-")
+
+
 def figures(levels, target=TARGET_E, window=WINDOW_E):
+    check_ladder(levels)
     code = best_code(levels, target)
+    for neighbour in (code - 1, code + 1):
+        if neighbour in CODES and levels.get(neighbour, ("missing",))[0] != "trip":
+            raise SearchError(f"code {code} is nearest, but its neighbour {neighbour} has no trip point")
     error = levels[code][1] - target
     return {"trimmed_ok": int(abs(error) <= window), "untrimmed_e": untrimmed(levels),
             "trimmed_error_e": error, "code": code}
@@ -193,12 +254,11 @@ def main():
 
     nominal_header = folder / "nominal_header.spice"
     nominal_header.write_text(plain_header(header.read_text()))
-    sweeps = "".join(SWEEP.format(code=code) for code in ZERO_CODES)
-    place = PLACE.format(sweeps=sweeps, target=TARGET_E)
+    place = PLACE.format(sweeps=MIDDLE, target=TARGET_E)
     nominal = run(folder, "nominal", deck(nominal_header, netlist, root, CALIBRATE + place))
     vth = parse_placed(nominal)
 
-    control = CALIBRATE + f"set vth = {vth!r}\n" + "".join(SWEEP.format(code=code) for code in CODES)
+    control = CALIBRATE + f"set vth = {vth!r}\n" + MIDDLE + neighbour_sweeps()
     sample = run(folder, "sample", deck(header, netlist, root, control))
     base_out, gain = parse_calibration(sample)
     levels = thresholds(parse_codes(sample), base_out, gain)

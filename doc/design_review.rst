@@ -43,7 +43,8 @@ reading of the plan and the specification.
        side, so the comparator falls late on the reset ramp and a 1.3 ke- hit
        at a 1.0 ke- threshold never fires.
      - serious
-     - A 3.5 uA tail (pair plus DAC full scale), power recounted at 27 uW.
+     - A tail of 4.5 uA that carries the pair, the DAC full scale and the
+       parked hold current. The power at rest is 40.4 uW (power bench).
      - 1.5 ke- hit of the hits bench (row function), recovery rows
    * - R5
      - At 1.08 V, ss, -20 C a follower sized like M0 and a diode-connected
@@ -116,7 +117,9 @@ reading of the plan and the specification.
        current switches on) the comparator's trip point is lowered by about
        400 e-, and it is restored before the reset ramp, so the landing
        budget is unchanged.
-     - estimate from the noise bench in the datasheet; hits bench
+     - 1.5 ke- hit of the hits bench, and the row single_fire of our own
+       configuration (the hysteresis in electrons against three times the
+       ENC budget)
    * - S2
      - The configuration reset leaves every pixel masked, and MASK also kept
        the reset off. At ff_hot with IN starting at VSS only I_FB charges the

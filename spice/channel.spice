@@ -8,7 +8,7 @@
 xcsa ELEC ELEC csa_out RANGE rstb VBN VCASN VBP VCASP VBRST VDUMP VBL VDD VSS csa
 xelbias ELEC csa_out VFB VBIFB VDD VSS elbias
 xfollower csa_out follower_out VBSF VDD VSS follower
-xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 MASK hold HIT trip VBCMP VBDAC VDD VSS comparator
+xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE HIT trip VBCMP VBDAC VDD VSS comparator
 xresetdelay trip RSTEN rstb hold VBDLY VDD VSS resetdelay
 
 * WIRE LOADS

@@ -78,11 +78,30 @@ def test_untrimmed_needs_both_middle_codes(trim):
 
 
 # MISSING OR GARBLED OUTPUT
-def test_missing_code_fails(trim):
+def test_missing_middle_code_fails(trim):
     levels = ladder(0)
-    del levels[9]
-    with pytest.raises(trim.SearchError, match="9"):
+    del levels[7]
+    with pytest.raises(trim.SearchError, match="7"):
         trim.parse_codes(log(trim, levels))
+
+
+def test_search_of_the_swept_codes_only(trim):
+    swept = {code: electrons for code, electrons in ladder(-310.0).items() if code in (7, 8, 9, 10, 11)}
+    result = trim.figures(measure(trim, log(trim, swept)))
+    assert result["code"] == 10
+    assert result["trimmed_error_e"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_missing_neighbour_of_the_best_code_fails(trim):
+    swept = {code: electrons for code, electrons in ladder(-310.0).items() if code in (7, 8, 9, 10)}
+    with pytest.raises(trim.SearchError, match="neighbour 11"):
+        trim.figures(measure(trim, log(trim, swept)))
+
+
+def test_a_falling_ladder_fails(trim):
+    falling = {code: 1000.0 - (code - 7.5) * STEP for code in range(16)}
+    with pytest.raises(trim.SearchError, match="not above"):
+        trim.figures(measure(trim, log(trim, falling)))
 
 
 def test_missing_calibration_fails(trim):

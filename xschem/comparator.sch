@@ -12,6 +12,7 @@ C {ipin.sym} 40 -480 0 0 {name=p5 lab=TRIM2}
 C {ipin.sym} 40 -450 0 0 {name=p6 lab=TRIM3}
 C {ipin.sym} 40 -420 0 0 {name=p7 lab=MASK}
 C {ipin.sym} 40 -390 0 0 {name=p8 lab=HOLD}
+C {ipin.sym} 40 -180 0 0 {name=p15 lab=RANGE}
 C {opin.sym} 40 -360 0 0 {name=p9 lab=OUT}
 C {opin.sym} 40 -330 0 0 {name=p10 lab=TRIP}
 C {ipin.sym} 40 -300 0 0 {name=p11 lab=VBCMP}
@@ -21,11 +22,10 @@ C {iopin.sym} 40 -210 0 0 {name=p14 lab=VSS}
 T {equal currents at the trip point, so the offset is R times the DAC current difference} 200 -900 0 0 0.2 0.2 {}
 T {wide loads keep 0.15 V on the pair at ss 1.08 V -20 C, top code} 200 -680 0 0 0.2 0.2 {}
 T {about 18 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
-T {4.5 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA} 440 -120 0 0 0.2 0.2 {}
+T {6 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA, sized up for the response to small hits} 440 -120 0 0 0.2 0.2 {}
 T {250 nA bleeds keep the load diodes alive while one side is off} 200 -860 0 0 0.2 0.2 {}
 T {X is the only high-impedance node, keep it small} 700 -680 0 0 0.2 0.2 {}
-T {M12 holds X one VGS above Y during a hit, so X waits at the inverter threshold for the reset ramp.} 1100 -180 0 0 0.2 0.2 {}
-T {M19 holds X about one VGS under INN at rest, which shortens the swing on a small hit.} 1100 -140 0 0 0.2 0.2 {}
+T {M12 parks X one VGS above Y after a decision, so X has little to swing on the way back.} 1100 -180 0 0 0.2 0.2 {}
 T {TRIP unmasked, OUT = NOR(Y, MASK)} 1500 -700 0 0 0.2 0.2 {}
 T {100 nA units, one instance each for matching} 200 120 0 0 0.2 0.2 {}
 T {bit set steers to SRC1 and raises the threshold} 200 470 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 320 -250 0 1 {name=l10 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/rppd.sym} 520 -280 0 0 {name=R2 w=0.5e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -310 0 1 {name=l11 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 520 -250 0 1 {name=l12 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M3 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M3 l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -150 0 0 {name=l13 sig_type=std_logic lab=VBCMP}
 C {lab_pin.sym} 420 -180 0 1 {name=l14 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -120 0 1 {name=l15 sig_type=std_logic lab=VSS}
@@ -100,6 +100,7 @@ C {lab_pin.sym} 820 -430 0 1 {name=l46 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
 T {DECISION} 1200 -760 0 0 0.4 0.4 {}
+T {Nothing may pull X up from INN, because with a high VTH that lifts X over the inverter threshold and TRIP rises with no input.} 1100 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -600 0 0 {name=l49 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -630 0 1 {name=l50 sig_type=std_logic lab=VDD}
@@ -115,11 +116,6 @@ C {lab_pin.sym} 1280 -250 0 0 {name=l57 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -280 0 1 {name=l58 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1320 -250 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -250 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1080 -250 0 0 {name=l61 sig_type=std_logic lab=INN}
-C {lab_pin.sym} 1120 -280 0 1 {name=l62 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1120 -220 0 1 {name=l63 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1120 -250 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -600 0 0 {name=l65 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1520 -630 0 1 {name=l66 sig_type=std_logic lab=VDD}
@@ -307,7 +303,7 @@ C {lab_pin.sym} 820 770 0 1 {name=l210 sig_type=std_logic lab=TRIMB3}
 C {lab_pin.sym} 820 830 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 800 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {HOLD SHIFT} 2600 50 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=MH1 l=8u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=MH1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 200 0 0 {name=l213 sig_type=std_logic lab=VBDAC}
 C {lab_pin.sym} 2720 170 0 1 {name=l214 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 230 0 1 {name=l215 sig_type=std_logic lab=HSRC}
@@ -327,7 +323,7 @@ C {lab_pin.sym} 2880 650 0 0 {name=l225 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 2920 620 0 1 {name=l226 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2920 680 0 1 {name=l227 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 2920 650 0 1 {name=l228 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 800 0 0 {name=MH4 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 800 0 0 {name=MH4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2880 800 0 0 {name=l229 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 2920 770 0 1 {name=l230 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 2920 830 0 1 {name=l231 sig_type=std_logic lab=VSS}
@@ -386,3 +382,117 @@ C {lab_pin.sym} 2100 730 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C10 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 2200 670 0 1 {name=l269 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 2200 730 0 1 {name=l270 sig_type=std_logic lab=VSS}
+T {RESET BOOST} 200 1000 0 0 0.4 0.4 {}
+T {BOOST = TRIP and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
+T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse BOOST.} 200 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MD1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 320 1170 0 1 {name=l1002 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1230 0 1 {name=l1003 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 320 1200 0 1 {name=l1004 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 1350 0 0 {name=MD2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1350 0 0 {name=l1005 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 320 1320 0 1 {name=l1006 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 320 1380 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 1350 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+T {slow fall of YB} 360 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MD3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1200 0 0 {name=l1009 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 520 1170 0 1 {name=l1010 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 1230 0 1 {name=l1011 sig_type=std_logic lab=YD}
+C {lab_pin.sym} 520 1200 0 1 {name=l1012 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=MD4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1350 0 0 {name=l1013 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 520 1320 0 1 {name=l1014 sig_type=std_logic lab=YD}
+C {lab_pin.sym} 520 1380 0 1 {name=l1015 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 1350 0 1 {name=l1016 sig_type=std_logic lab=VSS}
+T {slow rise of YD} 560 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1150 0 0 {name=l1017 sig_type=std_logic lab=YD}
+C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1180 0 1 {name=l1019 sig_type=std_logic lab=BOOSTP}
+C {lab_pin.sym} 820 1150 0 1 {name=l1020 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1250 0 0 {name=l1021 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 820 1220 0 1 {name=l1022 sig_type=std_logic lab=BOOSTP}
+C {lab_pin.sym} 820 1280 0 1 {name=l1023 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 820 1250 0 1 {name=l1024 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 1400 0 0 {name=l1025 sig_type=std_logic lab=YD}
+C {lab_pin.sym} 820 1370 0 1 {name=l1026 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 820 1430 0 1 {name=l1027 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1400 0 1 {name=l1028 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1400 0 0 {name=l1029 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1020 1370 0 1 {name=l1030 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1020 1430 0 1 {name=l1031 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1400 0 1 {name=l1032 sig_type=std_logic lab=VSS}
+T {strong pull-down keeps BOOST low for mid-rail inputs in DC} 860 1450 0 0 0.2 0.2 {}
+T {BOOST TAIL} 1500 1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1350 0 0 {name=MT2 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1350 0 0 {name=l1033 sig_type=std_logic lab=VBCMP}
+C {lab_pin.sym} 1620 1320 0 1 {name=l1034 sig_type=std_logic lab=TAILB}
+C {lab_pin.sym} 1620 1380 0 1 {name=l1035 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 1350 0 1 {name=l1036 sig_type=std_logic lab=VSS}
+T {2 x XM3, 12 uA more while the reset runs} 1660 1400 0 0 0.2 0.2 {}
+T {The pair poles and X move about three times faster, and the trip point does not move with the tail current.} 1500 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MT3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 1200 0 0 {name=l1037 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1620 1170 0 1 {name=l1038 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1620 1230 0 1 {name=l1039 sig_type=std_logic lab=TAILB}
+C {lab_pin.sym} 1620 1200 0 1 {name=l1040 sig_type=std_logic lab=VSS}
+T {switch, 2u for little drop at 12 uA} 1660 1250 0 0 0.2 0.2 {}
+T {TRIP POINT RAISE} 2100 1000 0 0 0.4 0.4 {}
+T {In range 1 a sink on SRC2 raises the trip point by R times its current while the reset runs (about 36 mV, 1.2 ke-). Range 2 has half the gain and a faster loop, and needs no raise.} 2100 1050 0 0 0.2 0.2 {}
+T {This stops the reset early by the charge that the CSA still delivers after RSTB rises.} 2100 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1200 0 0 {name=l1045 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 2220 1170 0 1 {name=l1046 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 2220 1230 0 1 {name=l1047 sig_type=std_logic lab=RSINK}
+C {lab_pin.sym} 2220 1200 0 1 {name=l1048 sig_type=std_logic lab=VSS}
+T {switch} 2260 1250 0 0 0.2 0.2 {}
+T {BOOST WIRE LOADS} 200 1550 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cpara.sym} 300 1700 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 300 1670 0 1 {name=l1049 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 300 1730 0 1 {name=l1050 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 400 1700 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 1670 0 1 {name=l1051 sig_type=std_logic lab=YD}
+C {lab_pin.sym} 400 1730 0 1 {name=l1052 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 500 1670 0 1 {name=l1053 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 500 1730 0 1 {name=l1054 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 1670 0 1 {name=l1055 sig_type=std_logic lab=TAILB}
+C {lab_pin.sym} 600 1730 0 1 {name=l1056 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 700 1700 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 700 1670 0 1 {name=l1057 sig_type=std_logic lab=RSINK}
+C {lab_pin.sym} 700 1730 0 1 {name=l1058 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MR3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 1350 0 0 {name=l1101 sig_type=std_logic lab=VBCMP}
+C {lab_pin.sym} 2520 1320 0 1 {name=l1102 sig_type=std_logic lab=RSRANGE}
+C {lab_pin.sym} 2520 1380 0 1 {name=l1103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 1350 0 1 {name=l1104 sig_type=std_logic lab=VSS}
+T {2 uA, twice the VBCMP replica} 2560 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 1200 0 0 {name=l1105 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 2520 1170 0 1 {name=l1106 sig_type=std_logic lab=RSINK}
+C {lab_pin.sym} 2520 1230 0 1 {name=l1107 sig_type=std_logic lab=RSRANGE}
+C {lab_pin.sym} 2520 1200 0 1 {name=l1108 sig_type=std_logic lab=VSS}
+T {range switch} 2560 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 1200 0 0 {name=l1109 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2820 1170 0 1 {name=l1110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 1230 0 1 {name=l1111 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 2820 1200 0 1 {name=l1112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1350 0 0 {name=MR6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2780 1350 0 0 {name=l1113 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 2820 1320 0 1 {name=l1114 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 2820 1380 0 1 {name=l1115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 1350 0 1 {name=l1116 sig_type=std_logic lab=VSS}
+T {RANGE inverter, minimum size} 2860 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 1670 0 1 {name=l1117 sig_type=std_logic lab=RSRANGE}
+C {lab_pin.sym} 800 1730 0 1 {name=l1118 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 900 1670 0 1 {name=l1119 sig_type=std_logic lab=RANGEB}
+C {lab_pin.sym} 900 1730 0 1 {name=l1120 sig_type=std_logic lab=VSS}

@@ -19,7 +19,7 @@ T {range 2 switch, minimum size} 810 -430 0 0 0.2 0.2 {}
 T {In range 1 both plates of C2 sit on IN, so C2 adds nothing to the input load.} 810 -190 0 0 0.2 0.2 {}
 T {range inverter, minimum size} 810 -70 0 0 0.2 0.2 {}
 T {RESET} 1250 -760 0 0 0.4 0.4 {}
-T {70 nA, always on, L 4 um for output resistance} 1360 -670 0 0 0.2 0.2 {}
+T {45 nA, always on, L 4 um for output resistance} 1360 -670 0 0 0.2 0.2 {}
 T {minimum size, every edge puts its channel charge on IN} 1360 -550 0 0 0.2 0.2 {}
 T {minimum size like M13} 1360 -430 0 0 0.2 0.2 {}
 T {dummy, returns the charge M13 injects} 1360 -310 0 0 0.2 0.2 {}

@@ -1,0 +1,92 @@
+# Pixel front-end channel for IHP SG13G2
+
+This IP is the charge channel of one pixel of a monolithic tracking sensor, at
+1.2 V on IHP SG13G2. A hit on the 150 fF collection electrode is integrated by
+a folded-cascode CSA, buffered by a source follower and discriminated by a
+comparator whose threshold has a 4-bit trim. The comparator output (HIT) also
+starts an asynchronous reset: after a delay of about 15 ns a 45 nA current is
+steered into the CSA input and discharges the feedback capacitor at a fixed
+slope, and it is steered away again within a few ns of HIT falling. No clock
+reaches the pixel. A weak constant current of 3 nA sets the baseline between
+hits and carries the sensor leakage.
+
+```
+             VDD                  VDD
+              |                    |
+          I_FB 3 nA        I_RST 45 nA <-- RSTB <-- resetdelay <-- RSTEN
+              |                    |                     ^  |
+ELEC ---+-----+--------------------+                     |  HOLD
+ 150 fF |     |                                          |  v
+ sensor |  [ csa ]--OUT--[ follower ]--[ comparator ]----+------> HIT
+        |  Cf1, Cf2 (RANGE)                   ^   TRIM[3:0], MASK
+        +--- M_fb (gate VFB) ---> OUT         VTH
+```
+
+The delay takes the comparator's decision ahead of the MASK gate, so a masked
+pixel still resets and reaches its rest point at power-up, while its HIT
+stays low. From HIT's rise until the reset current switches on (HOLD), the
+comparator's trip point is lowered by about 400 e-, so a small hit that sits
+near the threshold fires once.
+
+## Results
+
+Typical corner (tt, 1.2 V, 27 C), every block on the schematic with the
+estimated wire loads. Each figure is printed by
+`signoff sim signoff/pixel.toml BENCH --corner tt`, which `make typical` runs
+for every bench. The trim figures come from
+`signoff sim signoff/pixel.toml trim --corner CORNER --samples 2`.
+
+RESULTS_TABLE
+
+The whole specification over every corner and mismatch sample is judged by
+`signoff run signoff/pixel.toml`. What is not met or not built yet is listed,
+with its reason, in `signoff/pending`, which CI prints.
+
+## Blocks
+
+| Cell | File | Contents |
+|---|---|---|
+| csa | xschem/csa.sch | PMOS input with a cascode on its drain, folded cascode, Cf1 and the switched Cf2, steered reset source with its dummy |
+| elbias | xschem/elbias.sch | I_FB source and the feedback device M_fb |
+| follower | xschem/follower.sch | wide PMOS follower with its n-well on its source |
+| comparator | xschem/comparator.sch | rppd-degenerated NMOS pair, 4-bit current-steering DAC, hold shift, MASK gate |
+| resetdelay | xschem/resetdelay.sch | current-starved delay, slow on the rising edge only, RSTB and HOLD |
+| channel | spice/channel.spice | the five cells and the wire loads between them |
+
+| Port | Direction | Function |
+|---|---|---|
+| ELEC | inout | collection electrode |
+| HIT | output | hit, high while the CSA output is above the threshold |
+| TRIM0 to TRIM3 | input | threshold trim, a set bit raises the threshold |
+| RANGE | input | low for range 1 (1 to 10 ke-), high for range 2 (up to 20 ke-) |
+| RSTEN | input | enables the switched reset |
+| MASK | input | holds HIT low |
+| VTH | input | global threshold line |
+| VBN, VCASN, VBP, VCASP | input | CSA bias |
+| VBRST, VDUMP | input | reset current and the level that takes it between resets |
+| VBL, VFB, VBIFB | input | baseline, feedback gate and I_FB |
+| VBSF, VBCMP, VBDAC, VBDLY | input | follower, comparator, trim unit and delay bias |
+
+The biases come from the testbench (benches/bias.spice), through reference
+currents into replicas of the pixel devices.
+
+## Use
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk),
+ngspice, xschem, Python 3 with the packages of requirements.txt, and the
+sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is
+signed off.
+
+```
+make typical      # netlists the schematics, then runs every bench at tt and prints its figures
+make test         # tests of the trim search
+```
+
+`make check` runs `signoff run` on every configuration in signoff/ and the
+tests, which is what CI (.ci/run) does.
+
+## Documents
+
+- doc/design_review.rst: the review of the plan, with the fix and the covering
+  test of each finding.
+- doc/failures.rst: design failures met on the way, with cause and fix.
