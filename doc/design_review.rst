@@ -27,8 +27,9 @@ reading of the plan and the specification.
        the switch opening (2.5 ke-) lands the output 1.5 to 3 ke- under the
        baseline, which the weak feedback cannot repair by 60 ns.
      - serious
-     - I_RST of 70 nA, and the interval from crossing to steering held to
-       0 to 2 ke- at every corner.
+     - I_RST of 45 nA (the plan had 70 nA, lowered for the shortest reset of
+       small hits), a comparator tail boosted while the reset runs, and in
+       range 1 a trip point raised by about 1.2 ke- while the reset runs.
      - recovery bench (landing_e, residual_e) at ss_cold and ss_hot
    * - R3
      - A switch on the source side of the reset source leaves a tail of about
@@ -43,8 +44,8 @@ reading of the plan and the specification.
        side, so the comparator falls late on the reset ramp and a 1.3 ke- hit
        at a 1.0 ke- threshold never fires.
      - serious
-     - A tail of 4.5 uA that carries the pair, the DAC full scale and the
-       parked hold current. The power at rest is 40.4 uW (power bench).
+     - A tail of 6 uA that carries the pair, the DAC full scale and the
+       parked hold current. The power at rest is 45.9 uW (power bench, tt).
      - 1.5 ke- hit of the hits bench (row function), recovery rows
    * - R5
      - At 1.08 V, ss, -20 C a follower sized like M0 and a diode-connected
@@ -118,8 +119,9 @@ reading of the plan and the specification.
        400 e-, and it is restored before the reset ramp, so the landing
        budget is unchanged.
      - 1.5 ke- hit of the hits bench, and the row single_fire of our own
-       configuration (the hysteresis in electrons against three times the
-       ENC budget)
+       configuration: the 1.5 ke- hit with a 400 e- dip lasting 10 ns while
+       it waits for its reset must fire once. Without the shift it fires
+       twice (hand run with the hold switch disabled).
    * - S2
      - The configuration reset leaves every pixel masked, and MASK also kept
        the reset off. At ff_hot with IN starting at VSS only I_FB charges the
@@ -128,3 +130,12 @@ reading of the plan and the specification.
      - The reset delay is fed from the comparator ahead of the MASK gate, so
        MASK silences only HIT and RSTEN stops endless resets.
      - startup bench, run with the reset configuration (masked)
+
+Changes after the review
+------------------------
+
+The comparator now boosts its tail while the reset runs, raises its trip point
+in range 1 during the reset, and takes RANGE as a port. I_RST is 45 nA instead
+of 70 nA, and the comparator tail is 6 uA. These changes came from the
+benches and have not yet had an independent review of their own, which
+signoff/pending lists.

@@ -13,10 +13,56 @@ reset ramp (about 15 mV/ns). At 70 nA that lets 4 to 5 ke- flow after the
 crossing, so the 10 ke- hit landed 3.4 ke- under the baseline and HIT fell
 69 ns after the charge arrived (recovery bench). The cause was a starved
 decision node that had to swing almost rail to rail. The second comparator
-clamps the decision node near the inverter threshold during a hit (M12) and
-holds it one VGS under INN at rest (M19), which brought the fall to about
-6 ns. That still leaves a landing of -2.9 ke- and a residual of 2.5 ke- at
-tt, see the next notes.
+parks the decision node one VGS above Y during a hit (M12), which brought the
+crossing-to-fall time to about 6 ns. That still gave a landing of -2.9 ke-
+and a residual of 2.5 ke- at tt. The present comparator adds 12 uA to the
+tail while the reset runs (BOOST, which is TRIP and not HOLD), since the trip
+point does not move with the tail current. Both fixes together left
+about 4 ns from the crossing to TRIP falling.
+
+Reset lands low because the CSA lags the ramp
+---------------------------------------------
+
+Even with a fast comparator the CSA output went on falling by about 1.5 ke-
+after RSTB rose, because the loop (37 MHz unity gain in range 1) lags the
+reset ramp. While the reset runs in range 1 a 2 uA source now raises the trip
+point by about 1.2 ke-, so TRIP falls early by that charge. A raise fixed in
+volts is twice as large in electrons in range 2, where it stopped the reset of
+a 20 ke- hit early and HIT fired three times. Range 2 has a faster loop and
+needs no raise, so the comparator takes RANGE and applies the raise in
+range 1 only.
+
+Small hits landed under the window
+----------------------------------
+
+A 1.5 ke- hit at a 1.0 ke- threshold and a 1 ke- hit at 600 e- fire 20 to
+30 ns after the charge arrives, because the comparator has little overdrive,
+and their reset then lasts its shortest time of about 5 ns. At 70 nA that
+removes more than 2 ke-, and both hits were 1.0 to 1.6 ke- under the baseline
+at 60 ns (hits and sweep benches). We lowered I_RST to 45 nA, which keeps the
+10 ke- hit's comparator low at 52.5 ns, and raised the comparator tail from
+4 uA to 6 uA, which made small hits fire about 10 ns sooner. The 1.5 ke- hit
+now lands at -0.38 ke- and the 1 ke- hit at -0.54 ke- (hand runs of the hits
+and sweep cases at tt). The tail costs about 2.4 uW.
+
+Comparator fired with no input at a high VTH
+--------------------------------------------
+
+M19, an NMOS from INN that held the decision node one VGS under INN to
+shorten its swing, lifted that node over the inverter threshold once VTH rose
+above about 1.0 V (0.96 V at ff_hot), so TRIP rose with no input and the
+comparator drew up to 32 uA. M19 was removed. Nothing may pull the decision
+node up from INN.
+
+Hold shift flipped the comparator back
+--------------------------------------
+
+When HOLD rose, the hold switch dumped the charge of its source node (the
+drain of a 6u/8u current source) into SRC2, which jumped by 170 mV. The
+decision node fell, and a 1.5 ke- hit fired twice. The hold current now comes
+from a 1.5u/2u device, and the HOLDB edge that turns the switch on is slowed
+(4 um pull-down), so HGATE falls over several ns and the shift builds up
+without a kick.
 
 CSA loop too slow for the landing budget
 ----------------------------------------
@@ -66,7 +112,24 @@ Reset active during the gain bench
 ----------------------------------
 
 The gain bench placed VTH at 1.5 V to keep the comparator quiet. With the
-second comparator, M19 then pulls the decision node high, HIT fires at once
-and the reset runs during the measurement, which gave 24.9 uV/e- and a
+second comparator, M19 then pulled the decision node high, HIT fired at once
+and the reset ran during the measurement, which gave 24.9 uV/e- and a
 range-2 ratio of 0.32. The gain bench now runs with RSTEN low, which gives
 31.7 uV/e- and 0.50, and no bench drives VTH above the supply.
+
+Operating point lost through an ideal switch
+--------------------------------------------
+
+The start-up bench holds the electrode at a rail through a switch model until
+the supply is up. With an off resistance of 1e15 ohm the threshold placement's
+DC sweep lost its operating point after the comparator gained its boost. An
+off resistance of 1e12 ohm (1 pA at 1 V, 1 % of the bench leakage) solves.
+
+Trim search too slow for CI
+---------------------------
+
+The first trim search swept all 16 codes over 190 mV in 0.5 mV steps, with a
+circuit reload before each sweep, and took about 4 minutes a sample. It now
+sweeps codes 7 and 8 over a window, predicts the nearest code from their step,
+sweeps it and its two neighbours in narrow windows, and sets the code through
+sources that ngspice alters without a reload.

@@ -26,7 +26,10 @@ The delay takes the comparator's decision ahead of the MASK gate, so a masked
 pixel still resets and reaches its rest point at power-up, while its HIT
 stays low. From HIT's rise until the reset current switches on (HOLD), the
 comparator's trip point is lowered by about 400 e-, so a small hit that sits
-near the threshold fires once.
+near the threshold fires once. While the reset runs, the comparator's tail
+current is boosted and, in range 1, its trip point is raised by about
+1.2 ke-, so the reset current is steered away early by the charge that the
+CSA still delivers after RSTB rises.
 
 ## Results
 
@@ -36,7 +39,28 @@ estimated wire loads. Each figure is printed by
 for every bench. The trim figures come from
 `signoff sim signoff/pixel.toml trim --corner CORNER --samples 2`.
 
-RESULTS_TABLE
+| Figure | Bench | Limit | tt |
+|---|---|---|---|
+| Range-1 gain at the CSA output, 5 ke- | gain | at least 25 uV/e- | 31.7 uV/e- |
+| Range-2 gain over range-1 gain | gain | 0.45 to 0.55 | 0.502 |
+| ENC, range 1, reset off (from .noise) | noise | at most 180 e- rms (stretch 120) | 131 e- rms |
+| Comparator low after a 10 ke- hit | recovery | at most 60 ns | 52.5 ns |
+| CSA output from baseline at 60 ns | recovery | at most 1000 e- | 365 e- |
+| Landing of the 10 ke- hit, delay | recovery | | +290 e-, 15.7 ns |
+| Charge left by RSTB toggled with no hit | recovery | | 22 e- |
+| Loop phase margin, range 1 and 2 | loop | at least 50 deg | 75.7 and 62.8 deg |
+| Start-up, reset configuration (masked) | startup | at most 20 us | 6.0 us |
+| Power at rest | power | at most 50 uW | 45.9 uW |
+| Time walk, 2 to 10 ke- at 1.0 ke- | walk | stretch, at most 12 ns | 8.2 ns |
+| Missed hits of the function row | hits | 0 | 0 |
+| Peak nonlinearity, 10 ke- and 20 ke- | hits | at most 10 % | 3.2 % |
+| 1.5 ke- hit with a 400 e- dip, HIT rises | hits | exactly 1 | 1 |
+| Missed hits, 1 to 10 ke- and 2 to 20 ke- | sweep | 0 | 0 |
+
+The trim search at ss_cold with 2 samples trims both to within 66 e- of
+1.0 ke- (untrimmed 799 and 1432 e-, codes 9 and 5). The trim rows themselves
+take 40 samples at ss_cold and ss_hot in `signoff run`. No block is drawn yet,
+so every figure here is from the schematic.
 
 The whole specification over every corner and mismatch sample is judged by
 `signoff run signoff/pixel.toml`. What is not met or not built yet is listed,
