@@ -234,12 +234,21 @@ def check_ladder(levels):
             raise SearchError(f"code {high_code} trips at {high:.0f} e-, not above code {low_code} at {low:.0f} e-")
 
 
+def check_bracket(levels, target=TARGET_E):
+    """The target must lie between two adjacent found codes, or beyond an end code."""
+    found = {code: electrons for code, (kind, electrons) in levels.items() if kind == "trip"}
+    if found.get(CODES[0], target) > target or found.get(CODES[-1], target) < target:
+        return
+    for code in CODES[:-1]:
+        if code in found and code + 1 in found and found[code] <= target <= found[code + 1]:
+            return
+    raise SearchError(f"no two adjacent codes found either side of {target:.0f} e-")
+
+
 def figures(levels, target=TARGET_E, window=WINDOW_E):
     check_ladder(levels)
+    check_bracket(levels, target)
     code = best_code(levels, target)
-    for neighbour in (code - 1, code + 1):
-        if neighbour in CODES and levels.get(neighbour, ("missing",))[0] != "trip":
-            raise SearchError(f"code {code} is nearest, but its neighbour {neighbour} has no trip point")
     error = levels[code][1] - target
     return {"trimmed_ok": int(abs(error) <= window), "untrimmed_e": untrimmed(levels),
             "trimmed_error_e": error, "code": code}

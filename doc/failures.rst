@@ -133,3 +133,34 @@ circuit reload before each sweep, and took about 4 minutes a sample. It now
 sweeps codes 7 and 8 over a window, predicts the nearest code from their step,
 sweeps it and its two neighbours in narrow windows, and sets the code through
 sources that ngspice alters without a reload.
+
+Start-up stalls the solver at ss_cold
+-------------------------------------
+
+In the whole sign-off run the start-up bench at ss_cold, with IN starting at
+VSS, stopped at 4.9 us with a timestep too small on HGATE. HOLD stays high
+for microseconds during start-up, so the weak pull-up brings HGATE back to
+VDD, and when HOLD falls the coupling capacitor kicks HGATE a further volt
+over the supply, where the drain junction of the pull-up conducts. A hand run
+of the same deck with a 20 ns step rests after about 5 us. A PMOS that ties
+HGATE to VDD while HOLD is low made the DC operating point of the threshold
+placement fail ("trouble with node xbias.vbn_r") and was taken out. The row
+stays open.
+
+Trim search lost samples at the edge of its codes
+-------------------------------------------------
+
+The first windowed search swept the predicted code and its two neighbours and
+required both neighbours of the nearest code. Where the step between codes 7
+and 8 differed from the others, the nearest code was the last one swept, and
+3 of 80 samples gave no figure. Because the ladder is checked to rise with the
+code, the search now accepts any two adjacent codes that bracket the target.
+
+Range-2 hit lands low at ss_hot
+-------------------------------
+
+The 20 ke- range-2 hit is 1.13 ke- under its baseline at 100 ns at ss_hot
+(whole sign-off run), while every range-1 hit lands within the window at
+every corner. Range 2 has no trip raise, because at tt a raise stopped its
+reset early. The row stays open until the corners are closed.
+

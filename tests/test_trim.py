@@ -92,10 +92,23 @@ def test_search_of_the_swept_codes_only(trim):
     assert result["trimmed_error_e"] == pytest.approx(15.0, abs=0.01)
 
 
-def test_missing_neighbour_of_the_best_code_fails(trim):
+def test_best_code_at_the_edge_of_the_swept_codes(trim):
     swept = {code: electrons for code, electrons in ladder(-310.0).items() if code in (7, 8, 9, 10)}
-    with pytest.raises(trim.SearchError, match="neighbour 11"):
+    result = trim.figures(measure(trim, log(trim, swept)))
+    assert result["code"] == 10
+    assert result["trimmed_error_e"] == pytest.approx(15.0, abs=0.01)
+
+
+def test_target_not_bracketed_fails(trim):
+    swept = {code: electrons for code, electrons in ladder(-310.0).items() if code in (7, 8, 9)}
+    with pytest.raises(trim.SearchError, match="adjacent"):
         trim.figures(measure(trim, log(trim, swept)))
+
+
+def test_target_beyond_the_lowest_code_is_bracketed(trim):
+    swept = {code: electrons for code, electrons in ladder(1200.0).items() if code in (0, 1, 7, 8)}
+    result = trim.figures(measure(trim, log(trim, swept)))
+    assert result["code"] == 0
 
 
 def test_a_falling_ladder_fails(trim):
