@@ -63,13 +63,15 @@ take 40 samples at ss_cold and ss_hot in `signoff run`. No block is drawn yet,
 so every figure here is from the schematic.
 
 The whole specification over every corner and mismatch sample is judged by
-`signoff run signoff/pixel.toml`. Its run on these circuits met every row at
-every corner except three: start-up at ss_cold, where the solver stops on the
-comparator's HGATE node, the trim yield, where some mismatch samples lose
-their DC operating point, and the 20 ke- range-2 hit at ss_hot, which lands
-1.13 ke- under its baseline. The worst corners were 29.0 uV/e- (gain, ss_hot),
-140 e- rms (ENC, ss_hot), 55.3 ns and 663 e- (recovery, ss_hot and ff_cold)
-and 60.4 degrees (range-2 phase margin, ss_cold). What is not met or not built yet is listed,
+`signoff run signoff/pixel.toml`. Its run in CI on these circuits (.ci/run, 26
+minutes on 8 cores) met every row at every corner except three: start-up at
+ss_cold, where the solver stops on the comparator's HGATE node, the trim
+yield, where 3 of 80 mismatch samples lose their DC operating point (the other
+77 trim to within 83 e- of 1.0 ke-, from an untrimmed spread of 260 to 265 e-
+rms), and the 20 ke- range-2 hit at ss_hot, which lands 1.13 ke- under its
+baseline. The worst corners were 29.0 uV/e- (gain, ss_hot), 140 e- rms (ENC,
+ss_hot), 55.3 ns and 663 e- (recovery, ss_hot and ff_cold) and 60.4 degrees
+(range-2 phase margin, ss_cold). What is not met or not built yet is listed,
 with its reason, in `signoff/pending`, which CI prints.
 
 ## Blocks
