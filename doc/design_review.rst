@@ -4,7 +4,7 @@ Design review of the channel plan
 The plan of the channel was reviewed before any circuit was drawn. Each
 finding below is a concrete failing case worked through the plan, with the fix
 that the plan took and the bench or run that now covers it. Findings R1 to R8
-and the minor ones come from the first review; S1 and S2 come from a second
+and the minor ones come from the first review. S1 and S2 come from a second
 reading of the plan and the specification.
 
 .. list-table::
