@@ -5,6 +5,11 @@
 * after the charge arrives at 20 ns. 1 ke- is taken at the hit's own gain.
 * Leaves gain_r1, gain_r2 (5 ke- hits) and the peaks of the largest hits.
 .control
+* RISE COUNT
+* Rising edges of a 0/1 vector. The mean times the length carries rounding,
+* so it is rounded to a whole count.
+define rise_count(x) floor(mean(x[1,length(x)-1] gt x[0,length(x)-2]) * (length(x)-1) + 0.5)
+
 set missed = 0
 alterparam rsten = 1
 
@@ -16,10 +21,7 @@ foreach q $charges_r1
   meas tran base avg v(xchannel.csa_out) from=14n to=19n
   meas tran peak max v(xchannel.csa_out) from=20n to=80n
   meas tran settled find v(xchannel.csa_out) at=80n
-  let above = v(hit) gt $half
-  let last = length(above) - 1
-  let before = last - 1
-  let rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
+  let rises = rise_count(v(hit) gt $half)
   let gain = (peak - base) / $q
   let miss = (rises ne 1) or (abs(settled - base) gt 1000 * gain)
   let count = $missed + miss
@@ -41,10 +43,7 @@ foreach q $charges_r2
   meas tran base avg v(xchannel.csa_out) from=14n to=19n
   meas tran peak max v(xchannel.csa_out) from=20n to=120n
   meas tran settled find v(xchannel.csa_out) at=120n
-  let above = v(hit) gt $half
-  let last = length(above) - 1
-  let before = last - 1
-  let rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
+  let rises = rise_count(v(hit) gt $half)
   let gain = (peak - base) / $q
   let miss = (rises ne 1) or (abs(settled - base) gt 1000 * gain)
   let count = $missed + miss

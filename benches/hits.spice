@@ -34,10 +34,7 @@ let vth_under = $vth_placed - 2000 * $gain_follower
 alterparam vth = $&vth_under
 reset
 tran 0.05n 200n
-let above = v(hit) gt $half
-let last = length(above) - 1
-let before = last - 1
-let rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
+let rises = rise_count(v(hit) gt $half)
 let count = $missed + (rises gt 0)
 set missed = $&count
 echo "masked pixel under its baseline: HIT rises $&rises"
@@ -57,10 +54,7 @@ alterparam dip = $&dip_at
 alterparam excursion = 400
 reset
 tran 0.05n 100n
-let above = v(hit) gt $half
-let last = length(above) - 1
-let before = last - 1
-let excursion_rises = floor(mean(above[1,$&last] gt above[0,$&before]) * last + 0.5)
+let excursion_rises = rise_count(v(hit) gt $half)
 echo "excursion_rises = $&excursion_rises"
 
 let nonlinearity_r1 = abs(($peak_r1 - $base_r1) / ($charge_r1 * $gain_r1) - 1) * 100

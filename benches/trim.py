@@ -73,14 +73,14 @@ else
 end
 """
 
-# Codes 7 and 8 are swept wide, because the sample's offset is unknown. The
-# code nearest the target and its two neighbours follow in narrow windows
-# placed from the step between 7 and 8, as the ladder is nearly linear.
 def sweep(code, low, high, step):
     bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
     return SWEEP.format(code=code, low=low, high=high, step=step, **bits)
 
 
+# Codes 7 and 8 are swept wide, because the sample's offset is unknown. The
+# code nearest the target and its two neighbours follow in narrow windows
+# placed from the step between 7 and 8, as the ladder is nearly linear.
 MIDDLE = sweep(7, "-15m", "95m", "1m") + sweep(8, "-15m", "95m", "1m")
 
 NEIGHBOURS = """
@@ -101,9 +101,8 @@ set high = $&high
 """
 
 
-def neighbour_sweeps(target=None):
+def neighbour_sweeps(target=TARGET_E):
     """Control text that sweeps the three codes around the predicted one, codes 7 and 8 aside."""
-    target = TARGET_E if target is None else target
     lines = [NEIGHBOURS.format(target=target)]
     for code in CODES:
         if code in ZERO_CODES:
@@ -118,12 +117,10 @@ def neighbour_sweeps(target=None):
 # The mismatch-free channel places VTH so that codes 7 and 8 sit either side
 # of the target, as the chip's global threshold tune does for the matrix mean.
 PLACE = """
-repeat 1
 {sweeps}
-  let mean_threshold = (($trip7 + $trip8) / 2 - $base_out) / $gain_out
-  let vth = $vth + ({target} - mean_threshold) * $gain_follower
-  set vth = $&vth
-end
+let mean_threshold = (($trip7 + $trip8) / 2 - $base_out) / $gain_out
+let vth = $vth + ({target} - mean_threshold) * $gain_follower
+set vth = $&vth
 echo "placed $vth"
 """
 
