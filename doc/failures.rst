@@ -164,3 +164,26 @@ The 20 ke- range-2 hit is 1.13 ke- under its baseline at 100 ns at ss_hot
 every corner. Range 2 has no trip raise, because at tt a raise stopped its
 reset early. The row stays open until the corners are closed.
 
+Rise count read one hit as missed
+---------------------------------
+
+The benches counted HIT's rising edges as a mean times a length, which came
+out a hair under 1 for some hits, so the 2 ke- and 5 ke- hits at tt were
+counted as missed while printing one rise. The count is now rounded to a
+whole number, in one function that every bench uses.
+
+Boost attempts that failed
+--------------------------
+
+Three other ways to speed the comparator's fall were simulated at tt and
+dropped:
+
+- Boosting the tail from the decision itself (YB) instead of only while the
+  reset runs lost the DC operating point of the recovery bench.
+- Switching the boost source at its source instead of its drain avoided a
+  charge-sharing step on TAIL, but the boost then started more slowly and
+  every range-1 hit landed about 0.5 ke- lower.
+- Raising the trip point by a PMOS source into SRC1 instead of a sink on SRC2
+  left the 1.5 ke- hit 1.01 ke- under its baseline and the comparator low at
+  55.6 ns, both worse than the sink.
+
