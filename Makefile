@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-.PHONY: all netlist typical test signoff check clean
+.PHONY: all netlist typical crossings leakage test signoff check clean
 
 all: netlist
 
@@ -24,6 +24,25 @@ build/netlist/%.spice: xschem/%.sch
 TYPICAL := gain noise recovery loop startup power walk hits sweep
 typical: netlist
 	@for bench in $(TYPICAL); do signoff sim signoff/pixel.toml $$bench --corner tt || exit 1; done
+
+# each block's shortest bench at the crossings of the specification's ranges,
+# outside CI; a failed run is logged and the sweep goes on
+CROSSING_CORNERS := ss_high_cold ff_low_hot ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
+CROSSING_BENCHES := gain loop noise recovery startup power
+crossings: netlist
+	@mkdir -p build
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossing.out 2>&1 \
+	  || echo "$$bench $$corner: signoff sim exited with an error"; grep -v '^Not a sign-off' build/crossing.out; \
+	  done; done | tee build/crossings.log
+
+# threshold against sensor leakage at both temperature ends, outside CI
+leakage: netlist
+	@mkdir -p build
+	@for corner in tt_cold tt_hot; do \
+	  signoff sim benches/crossings.toml leakage --corner $$corner > build/leakage.out 2>&1 \
+	  || echo "leakage $$corner: signoff sim exited with an error"; grep -v '^Not a sign-off' build/leakage.out; \
+	  grep '^leakage ' build/signoff/crossings.sim.leakage/spec/leakage/$$corner/run.log; done | tee build/leakage.log
 
 test:
 	$(PYTHON) -m pytest -q tests
