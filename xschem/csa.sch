@@ -16,7 +16,8 @@ T {FEEDBACK} 700 -760 0 0 0.4 0.4 {}
 T {range 1, 4.6 fF, the most that still gives 28 uV/e- at ss} 790 -670 0 0 0.2 0.2 {}
 T {range 2 adds 6.0 fF, larger than C1 because range 1 loses more to finite gain} 790 -550 0 0 0.2 0.2 {}
 T {range 2 switch, minimum size} 810 -430 0 0 0.2 0.2 {}
-T {In range 1 both plates of C2 sit on IN, so C2 adds nothing to the input load.} 810 -190 0 0 0.2 0.2 {}
+T {holds F2 at VBL in range 1, minimum size.
+OUT rests at VBL, so a range write moves no charge onto IN.} 810 -190 0 0 0.2 0.2 {}
 T {range inverter, minimum size} 810 -70 0 0 0.2 0.2 {}
 T {RESET} 1250 -760 0 0 0.4 0.4 {}
 T {45 nA, always on, L 4 um for output resistance} 1360 -670 0 0 0.2 0.2 {}
@@ -90,11 +91,11 @@ C {lab_pin.sym} 700 -300 0 0 {name=l33 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 740 -330 0 1 {name=l34 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 740 -300 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 -270 0 1 {name=l36 sig_type=std_logic lab=F2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 -180 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 -180 0 0 {name=l37 sig_type=std_logic lab=RANGE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 -180 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -180 0 0 {name=l37 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 740 -210 0 1 {name=l38 sig_type=std_logic lab=F2}
-C {lab_pin.sym} 740 -180 0 1 {name=l39 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 740 -150 0 1 {name=l40 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 740 -180 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 740 -150 0 1 {name=l40 sig_type=std_logic lab=VBL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -60 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -60 0 0 {name=l41 sig_type=std_logic lab=RANGE}
 C {lab_pin.sym} 740 -90 0 1 {name=l42 sig_type=std_logic lab=RANGEB}
