@@ -13,8 +13,9 @@ T {input 21 uA, 10 um2 gate against flicker, short for weak inversion} 310 -190 
 T {Gate on VSS, so it needs no bias line.
 It holds the drain of M0 still, which keeps most of the gate-drain capacitance of M0 off IN.} 310 -70 0 0 0.2 0.2 {}
 T {FEEDBACK} 700 -760 0 0 0.4 0.4 {}
-T {range 1, 4.6 fF, the most that still gives 28 uV/e- at ss} 790 -670 0 0 0.2 0.2 {}
-T {range 2 adds 6.0 fF, larger than C1 because range 1 loses more to finite gain} 790 -550 0 0 0.2 0.2 {}
+T {range 1, two 2.1 fF units of the minimum MIM width, 31 uV/e- at ss_hot} 790 -670 0 0 0.2 0.2 {}
+T {range 2 adds three units, as two would put the range ratio near 0.57,
+because range 1 loses more to finite gain} 790 -550 0 0 0.2 0.2 {}
 T {range 2 switch, minimum size} 810 -430 0 0 0.2 0.2 {}
 T {holds F2 at VBL in range 1, minimum size.
 OUT rests at VBL, so a range write moves no charge onto IN.} 810 -190 0 0 0.2 0.2 {}
@@ -27,10 +28,6 @@ T {dummy, returns the charge M13 injects} 1360 -310 0 0 0.2 0.2 {}
 T {RSTB inverter, minimum size} 1360 -190 0 0 0.2 0.2 {}
 T {RSTI stops a threshold below VDD.
 The smaller swing on M14 and M15 halves the charge pumped into IN per cycle.} 1360 50 0 0 0.2 0.2 {}
-T {WIRE LOADS} 1750 -760 0 0 0.4 0.4 {}
-T {bottom plate of C1} 1840 -670 0 0 0.2 0.2 {}
-T {bottom plate of C2} 1840 -550 0 0 0.2 0.2 {}
-T {electrode route} 1840 -190 0 0 0.2 0.2 {}
 C {iopin.sym} 40 -700 0 0 {name=p1 lab=IN}
 C {ipin.sym} 40 -670 0 0 {name=p2 lab=GATE}
 C {opin.sym} 40 -640 0 0 {name=p3 lab=OUT}
@@ -75,10 +72,10 @@ C {lab_pin.sym} 200 -60 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 -90 0 1 {name=l22 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 240 -60 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 -30 0 1 {name=l24 sig_type=std_logic lab=FOLD}
-C {sg13g2_pr/cap_cmim.sym} 720 -660 0 0 {name=C1 model=cap_cmim w=1.7u l=1.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -660 0 0 {name=C1 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
 C {lab_pin.sym} 720 -690 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 720 -630 0 1 {name=l26 sig_type=std_logic lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 720 -540 0 0 {name=C2 model=cap_cmim w=1.95u l=1.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -540 0 0 {name=C2 model=cap_cmim w=1.14u l=1.14u m=3 spiceprefix=X}
 C {lab_pin.sym} 720 -570 0 1 {name=l27 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 720 -510 0 1 {name=l28 sig_type=std_logic lab=IN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -420 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -141,18 +138,3 @@ C {lab_pin.sym} 1250 60 0 0 {name=l73 sig_type=std_logic lab=RSTP}
 C {lab_pin.sym} 1290 30 0 1 {name=l74 sig_type=std_logic lab=RSTP}
 C {lab_pin.sym} 1290 60 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1290 90 0 1 {name=l76 sig_type=std_logic lab=RSTI}
-C {sg13g2_pr/cap_cpara.sym} 1770 -660 0 0 {name=C3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1770 -690 0 1 {name=l77 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1770 -630 0 1 {name=l78 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1770 -540 0 0 {name=C4 model=cparasitic C=0.6f spiceprefix=X}
-C {lab_pin.sym} 1770 -570 0 1 {name=l79 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1770 -510 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1770 -420 0 0 {name=C5 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1770 -450 0 1 {name=l81 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1770 -390 0 1 {name=l82 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1770 -300 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1770 -330 0 1 {name=l83 sig_type=std_logic lab=FOLD}
-C {lab_pin.sym} 1770 -270 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1770 -180 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1770 -210 0 1 {name=l85 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1770 -150 0 1 {name=l86 sig_type=std_logic lab=VSS}
