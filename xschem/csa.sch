@@ -13,7 +13,7 @@ T {input 21 uA, 10 um2 gate against flicker, short for weak inversion} 310 -190 
 T {Gate on VSS, so it needs no bias line.
 It holds the drain of M0 still, which keeps most of the gate-drain capacitance of M0 off IN.} 310 -70 0 0 0.2 0.2 {}
 T {FEEDBACK} 700 -760 0 0 0.4 0.4 {}
-T {range 1, two 2.1 fF units of the minimum MIM width, 31 uV/e- at ss_hot} 790 -670 0 0 0.2 0.2 {}
+T {range 1, two 2.2 fF units, the smallest MIM that meets the 1.3 um2 area rule} 790 -670 0 0 0.2 0.2 {}
 T {range 2 adds three units, as two would put the range ratio near 0.57,
 because range 1 loses more to finite gain} 790 -550 0 0 0.2 0.2 {}
 T {range 2 switch, minimum size} 810 -430 0 0 0.2 0.2 {}
@@ -72,10 +72,10 @@ C {lab_pin.sym} 200 -60 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 -90 0 1 {name=l22 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 240 -60 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 -30 0 1 {name=l24 sig_type=std_logic lab=FOLD}
-C {sg13g2_pr/cap_cmim.sym} 720 -660 0 0 {name=C1 model=cap_cmim w=1.14u l=1.14u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -660 0 0 {name=C1 model=cap_cmim w=1.15u l=1.15u m=2 spiceprefix=X}
 C {lab_pin.sym} 720 -690 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 720 -630 0 1 {name=l26 sig_type=std_logic lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 720 -540 0 0 {name=C2 model=cap_cmim w=1.14u l=1.14u m=3 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 -540 0 0 {name=C2 model=cap_cmim w=1.15u l=1.15u m=3 spiceprefix=X}
 C {lab_pin.sym} 720 -570 0 1 {name=l27 sig_type=std_logic lab=F2}
 C {lab_pin.sym} 720 -510 0 1 {name=l28 sig_type=std_logic lab=IN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -420 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
