@@ -192,58 +192,71 @@ foreach {x1 x2} {7.6 8.42 14.3 15.12 23.28 24.1} {rect m1 $x1 14.3 $x2 14.9}
 rect m1 2.0 10.5 2.6 13.0
 
 # FEEDBACK UNITS
-# Five equal units in a row over the input pair, C2 C1 C2 C1 C2. Their
-# bottom plates are one Metal5 plate on IN. Each top plate drops north
-# through TopVia1 to a Metal5 island: C1 to the OUT bus on M4, C2 to the
-# F2 bus on M3.
-set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.15 l 1.15 cap_surround 0]
+# Five equal units in a row over the input's cascode, C1 C1 C2 C2 C2, on
+# one Metal5 bottom plate (IN). Each capacitor's units share one TopMetal1
+# bar that ends beyond the plate in a TopVia1 drop, C1 to the west and C2
+# to the east. TopMetal1 is at least 1.64 um wide, so it overhangs a unit on
+# two sides, and one bar per capacitor keeps that fringe onto IN small.
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.15 l 1.15 cap_surround 0 top_width 0]
 load csa
-set cy 16.3
-set units {17.0 F2 20.28 OUT 23.56 F2 26.84 OUT 30.12 F2}
-foreach {cx net} $units {
+set cy 16.1
+foreach cx {16.0 17.75 20.54 22.29 24.04} {
     box 0 0 0 0
     getcell $unit child 0 0 parent $cx $cy
-    rect m6 [expr {$cx - 0.82}] $cy [expr {$cx + 0.82}] 18.73
-    topvia $cx 18.1
-    via 4 $cx 18.1
-    rect m4 [expr {$cx - 0.3}] 17.8 [expr {$cx + 0.3}] 18.4
-    if {$net eq "OUT"} {
-        wire m4 0.3 $cx 18.1 $cx 19.25
-    } else {
-        via 3 $cx 18.1
-    }
 }
-rect m5 15.825 15.125 31.295 17.475
-wire m3 0.3 1.255 18.1 30.12 18.1
-wire m4 0.3 0.745 19.25 26.84 19.25
+rect m5 14.825 [expr {$cy - 1.175}] 25.215 [expr {$cy + 1.175}]
+rect m6 13.545 [expr {$cy - 0.82}] 18.325 [expr {$cy + 0.82}]
+rect m6 19.965 [expr {$cy - 0.82}] 26.495 [expr {$cy + 0.82}]
+foreach x {14.175 25.865} {
+    topvia $x $cy
+    via 4 $x $cy
+    rect m4 [expr {$x - 0.3}] [expr {$cy - 0.3}] [expr {$x + 0.3}] [expr {$cy + 0.3}]
+}
+
+# OUT from the C1 drop to the cascodes and the range switches
+wire m4 0.3 14.175 $cy 14.175 19.0
+wire m4 0.2 4.0 19.0 26.855 19.0
 via 3 4.0 15.3
-wire m4 0.3 4.0 15.3 4.0 19.25
+wire m4 0.3 4.0 15.3 4.0 19.0
+
+# F2 from the C2 drop up over OUT
+wire m4 0.3 25.865 $cy 25.865 17.9
+via 3 25.865 17.9
+wire m3 0.2 25.865 17.9 25.865 20.0
+via 3 25.865 20.0
+
+# IN rises on Metal5 between the two bars
+rect m5 19.6 [expr {$cy + 1.0}] 20.0 20.6
 
 # SWITCHES
-# One row: the NMOS devices left of the n-well, the PMOS devices in it.
-# Gates rise on M3 to the M4 tracks above the row, sources and drains fall
-# on M3 to the lines below it.
+# One row: the inverters' NMOS devices left of the n-well, the PMOS devices
+# in it, and the range switches' NMOS devices right of it. Gates rise on M3
+# to the M4 tracks above the row, sources and drains fall on M3 to the lines
+# below it.
 set y4 21.2
 set small {w 0.5 l 0.13 nf 1 guard 0 viagate 0}
-device M5 sg13_lv_nmos 1.0 $y4 {*}$small
-device M7 sg13_lv_nmos 2.5 $y4 {*}$small
-device M8 sg13_lv_nmos 4.0 $y4 {*}$small
-device M10 sg13_lv_nmos 5.5 $y4 {*}$small
-device M17 sg13_lv_nmos 7.0 $y4 {*}$small
-device M9 sg13_lv_pmos 8.8 $y4 w 1 l 0.13 nf 1 guard 0 viagate 0
-device M6 sg13_lv_pmos 10.5 $y4 {*}$small
-device M11 sg13_lv_pmos 12.2 $y4 w 1 l 0.13 nf 1 guard 0 viagate 0
-device M12 sg13_lv_pmos 16.3 $y4 w 1 l 4 nf 1 guard 1
+set wide {w 1 l 0.13 nf 1 guard 0 viagate 0}
 set tiny {w 0.15 l 0.13 nf 1 guard 0 viagate 0}
-device M14 sg13_lv_pmos 20.6 $y4 {*}$tiny
-device M13 sg13_lv_pmos 22.4 $y4 {*}$tiny
-device M15 sg13_lv_pmos 24.2 $y4 {*}$tiny
-rect nwell 8.0 16.6 31.95 22.2
+device M8 sg13_lv_nmos 1.0 $y4 {*}$small
+device M10 sg13_lv_nmos 2.5 $y4 {*}$small
+device M17 sg13_lv_nmos 4.0 $y4 {*}$small
+device M9 sg13_lv_pmos 6.0 $y4 {*}$wide
+device M11 sg13_lv_pmos 7.7 $y4 {*}$wide
+device M12 sg13_lv_pmos 11.5 $y4 w 1 l 4 nf 1 guard 1
+device M14 sg13_lv_pmos 15.7 $y4 {*}$tiny
+device M13 sg13_lv_pmos 17.3 $y4 {*}$tiny
+device M15 sg13_lv_pmos 18.9 $y4 {*}$tiny
+device M6 sg13_lv_pmos 23.8 $y4 {*}$small
+device M5 sg13_lv_nmos 26.6 $y4 {*}$small
+device M7 sg13_lv_nmos 28.1 $y4 {*}$small
+rect nwell 5.1 16.6 25.4 22.2
 
-# gate contacts: M1 up from the top pad to a via stack
+# gate contacts: M1 up from the top pad to a via stack, and the bottom pad
+# widened to the minimum area
+set gates {M8 RANGE M10 RSTB M17 RSTP M9 RANGE M11 RSTB M14 RSTI M13 RSTB
+           M15 RSTI M6 RANGEB M5 RANGE M7 RANGEB}
 set tracks {RANGE 22.85 RANGEB 23.35 RSTB 23.85 RSTI 24.35 RSTP 24.85}
-foreach {name net} {M5 RANGE M7 RANGEB M8 RANGE M10 RSTB M17 RSTP M9 RANGE M6 RANGEB
-                    M11 RSTB M14 RSTI M13 RSTB M15 RSTI} {
+foreach {name net} $gates {
     set gx $devx($name)
     switch $name {
         M9 - M11 {set pad 0.8; set gy [expr {$y4 + 1.2}]}
@@ -259,7 +272,7 @@ foreach {name net} {M5 RANGE M7 RANGEB M8 RANGE M10 RSTB M17 RSTP M9 RANGE M6 RA
 }
 
 # The small devices' contact pads are widened outward to the minimum area.
-foreach name {M5 M7 M8 M10 M17 M6 M14 M13 M15} {
+foreach name {M8 M10 M17 M14 M13 M15 M6 M5 M7} {
     set cx $devx($name)
     set in [expr {$name in {M14 M13 M15} ? 0.185 : 0.155}]
     foreach side {-1 1} {
@@ -271,95 +284,96 @@ foreach name {M5 M7 M8 M10 M17 M6 M14 M13 M15} {
 }
 
 # M17 is a diode: its drain pad joins the top gate pad on M1.
-rect m1 [expr {7.0 + 0.105}] [expr {$y4 - 0.18}] [expr {7.0 + 0.405}] [expr {$y4 + 0.55}]
-rect m1 7.0 [expr {$y4 + 0.39}] [expr {7.0 + 0.405}] [expr {$y4 + 0.55}]
+rect m1 [expr {4.0 + 0.105}] [expr {$y4 - 0.18}] [expr {4.0 + 0.405}] [expr {$y4 + 0.55}]
+rect m1 4.0 [expr {$y4 + 0.39}] [expr {4.0 + 0.405}] [expr {$y4 + 0.55}]
 
-# source and drain contacts, by net
 proc sd {x y4 to} {
     via 2 $x $y4
     wire m3 0.2 $x $y4 $x $to
 }
-foreach x {0.745 10.245} {sd $x $y4 19.25; via 3 $x 19.25}
-foreach x {1.255 2.245 10.755} {sd $x $y4 18.1}
-sd 2.755 $y4 19.7
-sd 20.885 $y4 19.9
 
-# VDD of M9 and M11 to the ring of M12, whose drain strip it ties
-foreach x {9.055 12.455} {sd $x $y4 20.3; via 3 $x 20.3}
-wire m4 0.2 9.055 20.3 13.5 20.3
-rect m1 13.3 20.1 13.7 20.5
-stack 13.5 20.3 1 4
-rect m1 13.6 [expr {$y4 - 0.3}] 14.0 [expr {$y4 + 0.3}]
+# OUT and F2 at the range switches
+foreach x {23.545 26.855} {sd $x $y4 19.0; via 3 $x 19.0}
+foreach x {24.055 26.345 27.845} {sd $x $y4 20.0; via 3 $x 20.0}
+wire m4 0.3 24.055 20.0 27.845 20.0
+wire m3 0.2 25.865 20.0 26.345 20.0
+sd 28.355 $y4 19.7
+
+# VDD of M9 and M11 to the ring of M12, whose source strip it ties
+foreach x {6.255 7.955} {sd $x $y4 20.0; via 3 $x 20.0}
+wire m4 0.2 6.255 20.0 8.7 20.0
+rect m1 8.5 19.8 8.9 20.2
+stack 8.7 20.0 1 4
+rect m1 8.8 [expr {$y4 - 0.3}] 9.2 [expr {$y4 + 0.3}]
 
 # X between the source, the steering switch and the dump switch
-foreach x {18.49 20.315 22.115} {sd $x $y4 20.4; via 3 $x 20.4}
-wire m4 0.2 18.49 20.4 22.115 20.4
+foreach x {13.69 15.415 17.015} {sd $x $y4 20.4; via 3 $x 20.4}
+wire m4 0.2 13.69 20.4 17.015 20.4
+sd 15.985 $y4 19.6
 
 # IN from the steering switch and the dummy to the bottom plate
-foreach x {22.685 23.915 24.485} {sd $x $y4 20.4}
-wire m3 0.3 22.685 20.4 25.4 20.4
-rect m5 25.2 17.2 25.6 20.7
-via 3 25.4 20.4
-via 4 25.4 20.4
-rect m4 25.2 20.2 25.6 20.6
+foreach x {17.585 18.615 19.185} {sd $x $y4 20.4}
+wire m3 0.3 17.585 20.4 19.8 20.4
+via 3 19.8 20.4
+via 4 19.8 20.4
+rect m4 19.6 20.2 20.0 20.6
 
 # VSS of M8 and M10 down on M2 to the ring of M2
-wire m2 0.2 3.745 $y4 3.745 16.3
-wire m2 0.2 5.245 $y4 5.245 20.5
-wire m2 0.2 3.745 20.5 5.245 20.5
-rect m1 3.6 16.1 4.1 16.5
-via 1 3.8 16.3
+wire m2 0.2 0.745 $y4 0.745 16.3
+wire m2 0.2 2.245 $y4 2.245 20.5
+wire m2 0.2 0.745 20.5 2.245 20.5
+rect m1 0.5 16.1 1.0 16.5
+via 1 0.745 16.3
 
 # RANGEB from M8 and M9 up to its track
-foreach x {4.255 8.545} {sd $x $y4 19.85; via 3 $x 19.85}
-wire m4 0.2 4.255 19.85 8.545 19.85
-via 3 8.0 19.85
-wire m3 0.2 8.0 19.85 8.0 23.35
-via 3 8.0 23.35
+foreach x {1.255 5.745} {sd $x $y4 19.5; via 3 $x 19.5}
+wire m4 0.2 1.255 19.5 5.745 19.5
+via 3 5.0 19.5
+wire m3 0.2 5.0 19.5 5.0 23.35
+via 3 5.0 23.35
 
 # RSTI from M10 and M17 up to its track
-foreach x {5.755 6.745} {sd $x $y4 20.5}
-wire m3 0.2 5.755 20.5 6.745 20.5
-wire m3 0.2 6.25 20.5 6.25 24.35
-via 3 6.25 24.35
+foreach x {2.755 3.745} {sd $x $y4 20.5}
+wire m3 0.2 2.755 20.5 3.745 20.5
+wire m3 0.2 3.25 20.5 3.25 24.35
+via 3 3.25 24.35
 
 # RSTP from M11 round to its track
-sd 11.945 $y4 19.8
-via 3 11.945 19.8
-wire m4 0.2 9.6 19.8 11.945 19.8
-via 3 9.6 19.8
-wire m3 0.2 9.6 19.8 9.6 24.85
-via 3 9.6 24.85
+sd 7.445 $y4 19.5
+via 3 7.445 19.5
+wire m4 0.2 6.85 19.5 7.445 19.5
+via 3 6.85 19.5
+wire m3 0.2 6.85 19.5 6.85 24.85
+via 3 6.85 24.85
 
 foreach {net y} $tracks {
     set xs {}
-    foreach {name n} {M5 RANGE M7 RANGEB M8 RANGE M10 RSTB M17 RSTP M9 RANGE M6 RANGEB
-                      M11 RSTB M14 RSTI M13 RSTB M15 RSTI} {
+    foreach {name n} $gates {
         if {$n eq $net} {lappend xs $devx($name)}
     }
-    switch $net {RANGEB {lappend xs 8.0} RSTI {lappend xs 6.25} RSTP {lappend xs 9.6}}
+    switch $net {RANGEB {lappend xs 5.0} RSTI {lappend xs 3.25} RSTP {lappend xs 6.85}}
     wire m4 0.2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
 }
 
 # WELL TIE OF THE ROW
-rect m1 15.3 17.1 15.7 20.15
+rect m1 10.0 16.6 10.4 20.15
 
 # PORTS
 # VBRST is the reset source's gate stub, repeated in the top cell.
-rect m2 15.9 21.775 16.7 22.065
+rect m2 11.1 21.775 11.9 22.065
 foreach {name layer x y} {
-    IN m5 31.0 16.3
+    IN m5 19.8 19.0
     GATE m2 32.3 14.59
-    OUT m4 0.9 19.25
+    OUT m4 4.0 17.0
     RANGE m4 1.0 22.85
-    RSTB m4 5.5 23.85
+    RSTB m4 2.5 23.85
     VBN m3 0.1 3.0
     VCASN m4 1.68 14.59
     VCASP m4 6.725 14.59
     VBP m4 10.17 14.59
-    VBRST m2 16.3 21.92
-    VDUMP m3 20.885 20.0
-    VBL m3 2.755 19.9
+    VBRST m2 11.5 21.92
+    VDUMP m3 15.985 19.7
+    VBL m3 28.355 19.8
     VDD m3 28.0 13.39
     VSS m3 14.5 1.75
 } {
