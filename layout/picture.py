@@ -14,7 +14,7 @@ parser.add_argument("--height", type=int, default=600)
 args = parser.parse_args()
 
 view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
+view.set_config("background-color", "#000000")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 index = view.load_layout(args.gds, True)

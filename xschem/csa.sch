@@ -14,8 +14,8 @@ T {Gate on VSS, so it needs no bias line.
 It holds the drain of M0 still, which keeps most of the gate-drain capacitance of M0 off IN.} 310 -70 0 0 0.2 0.2 {}
 T {FEEDBACK} 700 -760 0 0 0.4 0.4 {}
 T {range 1, two 2.2 fF units, the smallest MIM that meets the 1.3 um2 area rule} 790 -670 0 0 0.2 0.2 {}
-T {range 2 adds three units, as two would put the range ratio near 0.57,
-because range 1 loses more to finite gain} 790 -550 0 0 0.2 0.2 {}
+T {range 2 adds three units: with two the range ratio sits near 0.57,
+because range 1 loses more of its peak to its slower loop} 790 -550 0 0 0.2 0.2 {}
 T {range 2 switch, minimum size} 810 -430 0 0 0.2 0.2 {}
 T {holds F2 at VBL in range 1, minimum size.
 OUT rests at VBL, so a range write moves no charge onto IN.} 810 -190 0 0 0.2 0.2 {}
