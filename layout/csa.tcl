@@ -30,7 +30,7 @@ proc via {n x y} {
     units microns
 }
 
-# the M2 landing of a via1 or via2 stack is painted to the minimum area
+# inner landings of a via stack are painted to the minimum area
 proc stack {x y from to} {
     for {set n $from} {$n < $to} {incr n} {
         via $n $x $y
@@ -54,7 +54,6 @@ proc device {name type x y args} {
     box 0 0 0 0
     getcell $cell child 0 0 parent $x $y
     set ::devx($name) $x
-    set ::devy($name) $y
 }
 
 proc pin {name layer x y} {
@@ -68,7 +67,7 @@ proc pin {name layer x y} {
 device M1 sg13_lv_nmos 14.5 5.5 w 4 l 3 nf 8 m 2 guard 1
 
 # Row 2: load, both cascodes and the input. The cascode drains sit under the
-# C1 drop, and the input sits under the bottom plate.
+# C1 drop, and the input sits at the east end of the bottom plate, by IN.
 set row 14.59
 device M3 sg13_lv_pmos 3.65 $row w 3 l 2 nf 2 guard 1
 device M4 sg13_lv_pmos 8.285 $row w 2 l 0.25 nf 1 guard 1
@@ -190,12 +189,10 @@ foreach {x1 x2} {6.5 7.5 24.2 25.2} {rect m1 $x1 14.3 $x2 14.9}
 rect m1 12.0 10.5 12.6 13.0
 
 # FEEDBACK UNITS
-# Five equal units in a row over the input's cascode, C1 C1 C2 C2 C2, on
-# one Metal5 bottom plate (IN). Each capacitor's units share one TopMetal1
-# bar that leaves the plate to a TopVia1 drop, C1 to the west over the
-# cascode drains and C2 to the north at its west end. TopMetal1 is at least
-# 1.64 um wide, so it overhangs a unit on two sides, and one bar per
-# capacitor keeps that fringe onto IN small.
+# Five equal units on one Metal5 bottom plate (IN), C1 C1 C2 C2 C2, over
+# the input's cascode. TopMetal1 is at least 1.64 um wide and overhangs each
+# 1.15 um unit, and that fringe adds straight to Cf, so each capacitor's
+# units share one bar, which leaves the plate to its TopVia1 drop.
 set unit [magic::gencell_makecell sg13g2::cap_cmim w 1.15 l 1.15 cap_surround 0 top_width 0]
 load csa
 set cy 16.1
