@@ -8,6 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
 .PHONY: all netlist layout typical test signoff check clean
 
@@ -25,13 +26,14 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 # Each script draws one core from the kit's generators and writes its GDS
-# here. A layout/CELL.fix.py next to it mends the GDS where Magic cannot.
+# here. A layout/CELL.fix.py next to it mends the GDS where Magic cannot,
+# with the Python that has the klayout module.
 .SECONDEXPANSION:
 build/layout/%.gds: layout/%.tcl $$(wildcard layout/%.fix.py)
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	@if [ -f layout/$*.fix.py ]; then $(PYTHON) layout/$*.fix.py $@; fi
+	@if [ -f layout/$*.fix.py ]; then $(KLAYOUT_PYTHON) layout/$*.fix.py $@; fi
 	@test -s $@
 
 # whole channel at the typical corner, every bench with its figures
