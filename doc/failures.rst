@@ -187,3 +187,40 @@ dropped:
   left the 1.5 ke- hit 1.01 ke- under its baseline and the comparator low at
   55.6 ns, both worse than the sink.
 
+
+A range write fired HIT
+-----------------------
+
+Writing RANGE to range 2 and back with no hit made HIT rise twice and moved
+the CSA output by 8.2 ke- (range_toggle bench, tt). In range 1 the PMOS XM7
+tied the free plate of Cf2 to IN, so Cf2 charged to IN less OUT and dumped
+that charge into the loop when it was switched in. XM7 is now an NMOS, gated
+by RANGEB, that holds the free plate at VBL. HIT no longer rises, and the
+largest step is 251 e- (schematic) and 270 e- (extracted) at tt.
+
+Range ratio with equal capacitor units
+--------------------------------------
+
+Cf1 and Cf2 were first drawn as one and one, then two and two equal MIM
+units. The gain bench gave a range-2 ratio of 0.565 at tt, over the 0.55
+limit, because range 1 loses more of its peak to its slower loop. Cf1 is two
+units and Cf2 three, which gives 0.472 on the schematic and 0.482 extracted.
+
+Smallest MIM unit
+-----------------
+
+Units of 1.14 um failed the MIM area rule MIM.f in the DRC of the drawn csa,
+because 1.14 um squared is just under the least area of 1.30 um2. The units
+are 1.15 um square (2.17 fF each).
+
+Extracted gain too low
+----------------------
+
+The first extraction of the drawn csa gave 25.7 uV/e- at tt, which would
+have missed the 25 uV/e- limit at ss. The TopMetal1 over each small MIM
+overhangs its bottom plate and added 1.2 fF from IN to OUT, and the long OUT
+and F2 routes added another 2.8 fF from OUT to F2. Each capacitor now has one
+shared TopMetal1 bar with its top-plate drops beyond the bottom plate, the
+cascode drains sit under the C1 drop, and the range switches between the
+drops. The extracted channel gives 29.1 uV/e- at tt and 26.9 uV/e- at
+ss_hot, and the core bench 26.2 uV/e- at ss_hot.
