@@ -4,12 +4,8 @@
 * back within 1 ke- of its baseline by 60 ns (range 1) or 100 ns (range 2)
 * after the charge arrives at 20 ns. 1 ke- is taken at the hit's own gain.
 * Leaves gain_r1, gain_r2 (5 ke- hits) and the peaks of the largest hits.
+.include $ROOT/benches/risecount.ctl
 .control
-* RISE COUNT
-* Rising edges of a 0/1 vector. The mean times the length carries rounding,
-* so it is rounded to a whole count.
-define rise_count(x) floor(mean(x[1,length(x)-1] gt x[0,length(x)-2]) * (length(x)-1) + 0.5)
-
 set missed = 0
 alterparam rsten = 1
 

@@ -16,11 +16,8 @@ iwrite 0 range pulse(0 {write*vdd/2k} 100n 0.2n 0.2n 500n 1)
 set threshold_e = 1000
 .endc
 .include $ROOT/benches/threshold.ctl
+.include $ROOT/benches/risecount.ctl
 .control
-* RISE COUNT
-* The same rounded count as benches/hitrun.ctl.
-define rise_count(x) floor(mean(x[1,length(x)-1] gt x[0,length(x)-2]) * (length(x)-1) + 0.5)
-
 alterparam rsten = 1
 alterparam charge = 0
 alterparam write = 1
