@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := csa elbias follower comparator resetdelay
+CELLS := csa elbias follower comparator comparator_logic resetdelay
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3

@@ -8,7 +8,10 @@
 xcsa ELEC ELEC csa_out RANGE rstb VBN VCASN VBP VCASP VBRST VDUMP VBL VDD VSS csa
 xelbias ELEC csa_out VFB VBIFB VDD VSS elbias
 xfollower csa_out follower_out VBSF VDD VSS follower
-xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE HIT trip VBCMP VBDAC VDD VSS comparator
+xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision
++ VBCMP VBDAC VDD VSS comparator
+xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE HIT trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
++ VDD VSS comparator_logic
 xresetdelay trip RSTEN rstb hold VBDLY VDD VSS resetdelay
 
 * WIRE LOADS
@@ -18,4 +21,19 @@ xwire_trip trip VSS cparasitic c=2f
 xwire_rstb rstb VSS cparasitic c=3f
 xwire_hold hold VSS cparasitic c=2f
 xwire_hit HIT VSS cparasitic c=4f
+
+* COMPARATOR CORE TO ITS LOGIC
+* The logic abuts the core, so the decision wire is the shortest.
+xwire_decision decision VSS cparasitic c=0.5f
+xwire_trim0 TRIM0 VSS cparasitic c=1f
+xwire_trim1 TRIM1 VSS cparasitic c=1f
+xwire_trim2 TRIM2 VSS cparasitic c=1f
+xwire_trim3 TRIM3 VSS cparasitic c=1f
+xwire_trimb0 trimb0 VSS cparasitic c=1f
+xwire_trimb1 trimb1 VSS cparasitic c=1f
+xwire_trimb2 trimb2 VSS cparasitic c=1f
+xwire_trimb3 trimb3 VSS cparasitic c=1f
+xwire_holdb holdb VSS cparasitic c=1f
+xwire_boost boost VSS cparasitic c=1f
+xwire_rangeb rangeb VSS cparasitic c=1f
 .ends channel

@@ -10,30 +10,30 @@ C {ipin.sym} 40 -540 0 0 {name=p3 lab=TRIM0}
 C {ipin.sym} 40 -510 0 0 {name=p4 lab=TRIM1}
 C {ipin.sym} 40 -480 0 0 {name=p5 lab=TRIM2}
 C {ipin.sym} 40 -450 0 0 {name=p6 lab=TRIM3}
-C {ipin.sym} 40 -420 0 0 {name=p7 lab=MASK}
-C {ipin.sym} 40 -390 0 0 {name=p8 lab=HOLD}
-C {ipin.sym} 40 -180 0 0 {name=p15 lab=RANGE}
-C {opin.sym} 40 -360 0 0 {name=p9 lab=OUT}
-C {opin.sym} 40 -330 0 0 {name=p10 lab=TRIP}
-C {ipin.sym} 40 -300 0 0 {name=p11 lab=VBCMP}
-C {ipin.sym} 40 -270 0 0 {name=p12 lab=VBDAC}
-C {iopin.sym} 40 -240 0 0 {name=p13 lab=VDD}
-C {iopin.sym} 40 -210 0 0 {name=p14 lab=VSS}
+C {ipin.sym} 40 -420 0 0 {name=p7 lab=TRIMB0}
+C {ipin.sym} 40 -390 0 0 {name=p8 lab=TRIMB1}
+C {ipin.sym} 40 -360 0 0 {name=p9 lab=TRIMB2}
+C {ipin.sym} 40 -330 0 0 {name=p10 lab=TRIMB3}
+C {ipin.sym} 40 -300 0 0 {name=p11 lab=HOLDB}
+C {ipin.sym} 40 -270 0 0 {name=p12 lab=BOOST}
+C {ipin.sym} 40 -240 0 0 {name=p13 lab=RANGEB}
+C {opin.sym} 40 -210 0 0 {name=p14 lab=X}
+C {ipin.sym} 40 -180 0 0 {name=p15 lab=VBCMP}
+C {ipin.sym} 40 -150 0 0 {name=p16 lab=VBDAC}
+C {iopin.sym} 40 -120 0 0 {name=p17 lab=VDD}
+C {iopin.sym} 40 -90 0 0 {name=p18 lab=VSS}
 T {equal currents at the trip point, so the offset is R times the DAC current difference} 200 -900 0 0 0.2 0.2 {}
 T {wide loads keep 0.15 V on the pair at ss 1.08 V -20 C, top code} 200 -680 0 0 0.2 0.2 {}
 T {about 18 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
 T {6 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA, sized up for the response to small hits} 440 -120 0 0 0.2 0.2 {}
 T {250 nA bleeds keep the load diodes alive while one side is off} 200 -860 0 0 0.2 0.2 {}
 T {X is the only high-impedance node, keep it small} 700 -680 0 0 0.2 0.2 {}
-T {M12 parks X one VGS above Y after a decision, so X has little to swing on the way back.} 1100 -180 0 0 0.2 0.2 {}
-T {TRIP unmasked, OUT = NOR(Y, MASK)} 1500 -700 0 0 0.2 0.2 {}
 T {100 nA units, one instance each for matching} 200 120 0 0 0.2 0.2 {}
 T {bit set steers to SRC1 and raises the threshold} 200 470 0 0 0.2 0.2 {}
 T {600 nA into SRC2 lowers the trip point by about 12 mV} 2600 120 0 0 0.2 0.2 {}
 T {parked in the tail while HGATE is high} 2850 470 0 0 0.2 0.2 {}
-T {HOLD reaches the switch only through CH, so no DC path leads from HOLD to the trip point.} 2600 560 0 0 0.2 0.2 {}
+T {HOLDB reaches the switch only through CH, so no DC path leads from HOLD to the trip point.} 2600 560 0 0 0.2 0.2 {}
 T {With a DC path the channel operating point fails whenever it rests near the trip point.} 2600 590 0 0 0.2 0.2 {}
-T {weak inverter, the slow edge keeps the switch kick off SRC2} 2950 720 0 0 0.2 0.2 {}
 T {about 1 nA pull to VDD, HGATE stays low for well over 20 ns} 3300 120 0 0 0.2 0.2 {}
 T {bottom plate on HOLDB, 10 percent of CH} 1300 780 0 0 0.2 0.2 {}
 T {INPUT PAIR} 200 -760 0 0 0.4 0.4 {}
@@ -99,53 +99,7 @@ C {lab_pin.sym} 780 -400 0 0 {name=l45 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 820 -430 0 1 {name=l46 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {DECISION} 1200 -760 0 0 0.4 0.4 {}
 T {Nothing may pull X up from INN, because with a high VTH that lifts X over the inverter threshold and TRIP rises with no input.} 1100 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -600 0 0 {name=l49 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 -630 0 1 {name=l50 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -570 0 1 {name=l51 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1320 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -400 0 0 {name=l53 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 -430 0 1 {name=l54 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1320 -370 0 1 {name=l55 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -400 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 -250 0 0 {name=l57 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 -280 0 1 {name=l58 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1320 -250 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 -600 0 0 {name=l65 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1520 -630 0 1 {name=l66 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1520 -570 0 1 {name=l67 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 1520 -600 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 -400 0 0 {name=l69 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1520 -430 0 1 {name=l70 sig_type=std_logic lab=TRIP}
-C {lab_pin.sym} 1520 -370 0 1 {name=l71 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 -400 0 1 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -650 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -650 0 0 {name=l73 sig_type=std_logic lab=MASK}
-C {lab_pin.sym} 1720 -680 0 1 {name=l74 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1720 -620 0 1 {name=l75 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1720 -650 0 1 {name=l76 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -550 0 0 {name=l77 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1720 -580 0 1 {name=l78 sig_type=std_logic lab=OUTP}
-C {lab_pin.sym} 1720 -520 0 1 {name=l79 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1720 -550 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -400 0 0 {name=l81 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1720 -430 0 1 {name=l82 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1720 -370 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1720 -400 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -400 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 -400 0 0 {name=l85 sig_type=std_logic lab=MASK}
-C {lab_pin.sym} 1920 -430 0 1 {name=l86 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1920 -370 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 -400 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {THRESHOLD DAC} 200 50 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l89 sig_type=std_logic lab=VBDAC}
@@ -262,46 +216,6 @@ C {lab_pin.sym} 1230 400 0 0 {name=l177 sig_type=std_logic lab=TRIM3}
 C {lab_pin.sym} 1270 370 0 1 {name=l178 sig_type=std_logic lab=DAC3}
 C {lab_pin.sym} 1270 430 0 1 {name=l179 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 1270 400 0 1 {name=l180 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 650 0 0 {name=l181 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 220 620 0 1 {name=l182 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 680 0 1 {name=l183 sig_type=std_logic lab=TRIMB0}
-C {lab_pin.sym} 220 650 0 1 {name=l184 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 800 0 0 {name=l185 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} 220 770 0 1 {name=l186 sig_type=std_logic lab=TRIMB0}
-C {lab_pin.sym} 220 830 0 1 {name=l187 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 800 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 650 0 0 {name=MI3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 650 0 0 {name=l189 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 420 620 0 1 {name=l190 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 420 680 0 1 {name=l191 sig_type=std_logic lab=TRIMB1}
-C {lab_pin.sym} 420 650 0 1 {name=l192 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 800 0 0 {name=l193 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 420 770 0 1 {name=l194 sig_type=std_logic lab=TRIMB1}
-C {lab_pin.sym} 420 830 0 1 {name=l195 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 800 0 1 {name=l196 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 650 0 0 {name=MI5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 580 650 0 0 {name=l197 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 620 620 0 1 {name=l198 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 680 0 1 {name=l199 sig_type=std_logic lab=TRIMB2}
-C {lab_pin.sym} 620 650 0 1 {name=l200 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MI6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 800 0 0 {name=l201 sig_type=std_logic lab=TRIM2}
-C {lab_pin.sym} 620 770 0 1 {name=l202 sig_type=std_logic lab=TRIMB2}
-C {lab_pin.sym} 620 830 0 1 {name=l203 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 800 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 650 0 0 {name=MI7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 650 0 0 {name=l205 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 820 620 0 1 {name=l206 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 680 0 1 {name=l207 sig_type=std_logic lab=TRIMB3}
-C {lab_pin.sym} 820 650 0 1 {name=l208 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MI8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 800 0 0 {name=l209 sig_type=std_logic lab=TRIM3}
-C {lab_pin.sym} 820 770 0 1 {name=l210 sig_type=std_logic lab=TRIMB3}
-C {lab_pin.sym} 820 830 0 1 {name=l211 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 800 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {HOLD SHIFT} 2600 50 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 200 0 0 {name=MH1 l=2u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 200 0 0 {name=l213 sig_type=std_logic lab=VBDAC}
@@ -318,16 +232,6 @@ C {lab_pin.sym} 2830 400 0 0 {name=l221 sig_type=std_logic lab=VBDAC}
 C {lab_pin.sym} 2870 370 0 1 {name=l222 sig_type=std_logic lab=HSRC}
 C {lab_pin.sym} 2870 430 0 1 {name=l223 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2870 400 0 1 {name=l224 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2900 650 0 0 {name=MH3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2880 650 0 0 {name=l225 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 2920 620 0 1 {name=l226 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2920 680 0 1 {name=l227 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 2920 650 0 1 {name=l228 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 800 0 0 {name=MH4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2880 800 0 0 {name=l229 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 2920 770 0 1 {name=l230 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 2920 830 0 1 {name=l231 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2920 800 0 1 {name=l232 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3100 400 0 0 {name=CH model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 3100 370 0 1 {name=l233 sig_type=std_logic lab=HGATE}
 C {lab_pin.sym} 3100 430 0 1 {name=l234 sig_type=std_logic lab=HOLDB}
@@ -373,61 +277,12 @@ C {lab_pin.sym} 1800 730 0 1 {name=l262 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1900 670 0 1 {name=l263 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1900 730 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 670 0 1 {name=l265 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 2000 730 0 1 {name=l266 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2100 670 0 1 {name=l267 sig_type=std_logic lab=HGATE}
 C {lab_pin.sym} 2100 730 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C10 model=cparasitic C=16f spiceprefix=X}
 C {lab_pin.sym} 2200 670 0 1 {name=l269 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 2200 730 0 1 {name=l270 sig_type=std_logic lab=VSS}
-T {RESET BOOST} 200 1000 0 0 0.4 0.4 {}
-T {BOOST = TRIP and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
-T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse BOOST.} 200 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MD1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 320 1170 0 1 {name=l1002 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 1230 0 1 {name=l1003 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 320 1200 0 1 {name=l1004 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1350 0 0 {name=MD2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1350 0 0 {name=l1005 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 320 1320 0 1 {name=l1006 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 320 1380 0 1 {name=l1007 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 1350 0 1 {name=l1008 sig_type=std_logic lab=VSS}
-T {slow fall of YB} 360 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1200 0 0 {name=MD3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1200 0 0 {name=l1009 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 520 1170 0 1 {name=l1010 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 520 1230 0 1 {name=l1011 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 520 1200 0 1 {name=l1012 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1350 0 0 {name=MD4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 1350 0 0 {name=l1013 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 520 1320 0 1 {name=l1014 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 520 1380 0 1 {name=l1015 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 1350 0 1 {name=l1016 sig_type=std_logic lab=VSS}
-T {slow rise of YD} 560 1400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 1150 0 0 {name=l1017 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1180 0 1 {name=l1019 sig_type=std_logic lab=BOOSTP}
-C {lab_pin.sym} 820 1150 0 1 {name=l1020 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 1250 0 0 {name=l1021 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 820 1220 0 1 {name=l1022 sig_type=std_logic lab=BOOSTP}
-C {lab_pin.sym} 820 1280 0 1 {name=l1023 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 820 1250 0 1 {name=l1024 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1400 0 0 {name=l1025 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 820 1370 0 1 {name=l1026 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 820 1430 0 1 {name=l1027 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1400 0 1 {name=l1028 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1400 0 0 {name=l1029 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1020 1370 0 1 {name=l1030 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1020 1430 0 1 {name=l1031 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 1400 0 1 {name=l1032 sig_type=std_logic lab=VSS}
-T {strong pull-down keeps BOOST low for mid-rail inputs in DC} 860 1450 0 0 0.2 0.2 {}
 T {BOOST TAIL} 1500 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1350 0 0 {name=MT2 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1350 0 0 {name=l1033 sig_type=std_logic lab=VBCMP}
@@ -451,16 +306,6 @@ C {lab_pin.sym} 2220 1170 0 1 {name=l1046 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2220 1230 0 1 {name=l1047 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2220 1200 0 1 {name=l1048 sig_type=std_logic lab=VSS}
 T {switch} 2260 1250 0 0 0.2 0.2 {}
-T {BOOST WIRE LOADS} 200 1550 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1700 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 300 1670 0 1 {name=l1049 sig_type=std_logic lab=YB}
-C {lab_pin.sym} 300 1730 0 1 {name=l1050 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 1700 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 1670 0 1 {name=l1051 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 400 1730 0 1 {name=l1052 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 1670 0 1 {name=l1053 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 500 1730 0 1 {name=l1054 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 600 1670 0 1 {name=l1055 sig_type=std_logic lab=TAILB}
 C {lab_pin.sym} 600 1730 0 1 {name=l1056 sig_type=std_logic lab=VSS}
@@ -479,20 +324,7 @@ C {lab_pin.sym} 2520 1170 0 1 {name=l1106 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2520 1230 0 1 {name=l1107 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 2520 1200 0 1 {name=l1108 sig_type=std_logic lab=VSS}
 T {range switch} 2560 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1200 0 0 {name=MR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2780 1200 0 0 {name=l1109 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 2820 1170 0 1 {name=l1110 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2820 1230 0 1 {name=l1111 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 2820 1200 0 1 {name=l1112 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1350 0 0 {name=MR6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2780 1350 0 0 {name=l1113 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 2820 1320 0 1 {name=l1114 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 2820 1380 0 1 {name=l1115 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 1350 0 1 {name=l1116 sig_type=std_logic lab=VSS}
-T {RANGE inverter, minimum size} 2860 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 800 1670 0 1 {name=l1117 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 800 1730 0 1 {name=l1118 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 900 1670 0 1 {name=l1119 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 900 1730 0 1 {name=l1120 sig_type=std_logic lab=VSS}
+T {RESET BOOST WIRE LOADS} 200 1550 0 0 0.4 0.4 {}
