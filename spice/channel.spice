@@ -10,7 +10,7 @@ xelbias ELEC csa_out VFB VBIFB VDD VSS elbias
 xfollower csa_out follower_out VBSF VDD VSS follower
 xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision
 + VBCMP VBDAC VDD VSS comparator
-xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE HIT trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
+xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE RSTEN HIT trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
 + VDD VSS comparator_logic
 xresetdelay trip RSTEN rstb hold VBDLY VDD VSS resetdelay
 

@@ -31,11 +31,7 @@ T {X is the only high-impedance node, keep it small} 700 -680 0 0 0.2 0.2 {}
 T {100 nA units, one instance each for matching} 200 120 0 0 0.2 0.2 {}
 T {bit set steers to SRC1 and raises the threshold} 200 470 0 0 0.2 0.2 {}
 T {600 nA into SRC2 lowers the trip point by about 12 mV} 2600 120 0 0 0.2 0.2 {}
-T {parked in the tail while HGATE is high} 2850 470 0 0 0.2 0.2 {}
-T {HOLDB reaches the switch only through CH, so no DC path leads from HOLD to the trip point.} 2600 560 0 0 0.2 0.2 {}
-T {With a DC path the channel operating point fails whenever it rests near the trip point.} 2600 590 0 0 0.2 0.2 {}
-T {about 1 nA pull to VDD, HGATE stays low for well over 20 ns} 3300 120 0 0 0.2 0.2 {}
-T {bottom plate on HOLDB, 10 percent of CH} 1300 780 0 0 0.2 0.2 {}
+T {parked in the tail while HOLDB is high} 2850 470 0 0 0.2 0.2 {}
 T {INPUT PAIR} 200 -760 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l1 sig_type=std_logic lab=INP}
@@ -223,7 +219,7 @@ C {lab_pin.sym} 2720 170 0 1 {name=l214 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 230 0 1 {name=l215 sig_type=std_logic lab=HSRC}
 C {lab_pin.sym} 2720 200 0 1 {name=l216 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 0 {name=MH2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2680 400 0 0 {name=l217 sig_type=std_logic lab=HGATE}
+C {lab_pin.sym} 2680 400 0 0 {name=l217 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 2720 370 0 1 {name=l218 sig_type=std_logic lab=HSRC}
 C {lab_pin.sym} 2720 430 0 1 {name=l219 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2720 400 0 1 {name=l220 sig_type=std_logic lab=VDD}
@@ -232,29 +228,6 @@ C {lab_pin.sym} 2830 400 0 0 {name=l221 sig_type=std_logic lab=VBDAC}
 C {lab_pin.sym} 2870 370 0 1 {name=l222 sig_type=std_logic lab=HSRC}
 C {lab_pin.sym} 2870 430 0 1 {name=l223 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2870 400 0 1 {name=l224 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 3100 400 0 0 {name=CH model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 3100 370 0 1 {name=l233 sig_type=std_logic lab=HGATE}
-C {lab_pin.sym} 3100 430 0 1 {name=l234 sig_type=std_logic lab=HOLDB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 200 0 0 {name=MP1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 200 0 0 {name=l235 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 3320 170 0 1 {name=l236 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 3320 230 0 1 {name=l237 sig_type=std_logic lab=HP1}
-C {lab_pin.sym} 3320 200 0 1 {name=l238 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3450 200 0 0 {name=MP2 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3430 200 0 0 {name=l239 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 3470 170 0 1 {name=l240 sig_type=std_logic lab=HP1}
-C {lab_pin.sym} 3470 230 0 1 {name=l241 sig_type=std_logic lab=HP2}
-C {lab_pin.sym} 3470 200 0 1 {name=l242 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3600 200 0 0 {name=MP3 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3580 200 0 0 {name=l243 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 3620 170 0 1 {name=l244 sig_type=std_logic lab=HP2}
-C {lab_pin.sym} 3620 230 0 1 {name=l245 sig_type=std_logic lab=HP3}
-C {lab_pin.sym} 3620 200 0 1 {name=l246 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3750 200 0 0 {name=MP4 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3730 200 0 0 {name=l247 sig_type=std_logic lab=VBDAC}
-C {lab_pin.sym} 3770 170 0 1 {name=l248 sig_type=std_logic lab=HP3}
-C {lab_pin.sym} 3770 230 0 1 {name=l249 sig_type=std_logic lab=HGATE}
-C {lab_pin.sym} 3770 200 0 1 {name=l250 sig_type=std_logic lab=VDD}
 T {WIRE LOADS} 1300 550 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1300 670 0 1 {name=l251 sig_type=std_logic lab=SRC1}
@@ -277,12 +250,6 @@ C {lab_pin.sym} 1800 730 0 1 {name=l262 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1900 670 0 1 {name=l263 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1900 730 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 670 0 1 {name=l267 sig_type=std_logic lab=HGATE}
-C {lab_pin.sym} 2100 730 0 1 {name=l268 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=C10 model=cparasitic C=16f spiceprefix=X}
-C {lab_pin.sym} 2200 670 0 1 {name=l269 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 2200 730 0 1 {name=l270 sig_type=std_logic lab=VSS}
 T {BOOST TAIL} 1500 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1350 0 0 {name=MT2 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1350 0 0 {name=l1033 sig_type=std_logic lab=VBCMP}
@@ -328,3 +295,4 @@ C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=C16 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 800 1670 0 1 {name=l1117 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 800 1730 0 1 {name=l1118 sig_type=std_logic lab=VSS}
 T {RESET BOOST WIRE LOADS} 200 1550 0 0 0.4 0.4 {}
+T {switch, gate at logic levels from HOLDB} 2600 470 0 0 0.2 0.2 {}

@@ -12,17 +12,18 @@ C {ipin.sym} 40 -480 0 0 {name=p5 lab=TRIM3}
 C {ipin.sym} 40 -450 0 0 {name=p6 lab=MASK}
 C {ipin.sym} 40 -420 0 0 {name=p7 lab=HOLD}
 C {ipin.sym} 40 -390 0 0 {name=p8 lab=RANGE}
-C {opin.sym} 40 -360 0 0 {name=p9 lab=OUT}
-C {opin.sym} 40 -330 0 0 {name=p10 lab=TRIP}
-C {opin.sym} 40 -300 0 0 {name=p11 lab=TRIMB0}
-C {opin.sym} 40 -270 0 0 {name=p12 lab=TRIMB1}
-C {opin.sym} 40 -240 0 0 {name=p13 lab=TRIMB2}
-C {opin.sym} 40 -210 0 0 {name=p14 lab=TRIMB3}
-C {opin.sym} 40 -180 0 0 {name=p15 lab=HOLDB}
-C {opin.sym} 40 -150 0 0 {name=p16 lab=BOOST}
-C {opin.sym} 40 -120 0 0 {name=p17 lab=RANGEB}
-C {iopin.sym} 40 -90 0 0 {name=p18 lab=VDD}
-C {iopin.sym} 40 -60 0 0 {name=p19 lab=VSS}
+C {ipin.sym} 40 -360 0 0 {name=p9 lab=EN}
+C {opin.sym} 40 -330 0 0 {name=p10 lab=OUT}
+C {opin.sym} 40 -300 0 0 {name=p11 lab=TRIP}
+C {opin.sym} 40 -270 0 0 {name=p12 lab=TRIMB0}
+C {opin.sym} 40 -240 0 0 {name=p13 lab=TRIMB1}
+C {opin.sym} 40 -210 0 0 {name=p14 lab=TRIMB2}
+C {opin.sym} 40 -180 0 0 {name=p15 lab=TRIMB3}
+C {opin.sym} 40 -150 0 0 {name=p16 lab=HOLDB}
+C {opin.sym} 40 -120 0 0 {name=p17 lab=BOOST}
+C {opin.sym} 40 -90 0 0 {name=p18 lab=RANGEB}
+C {iopin.sym} 40 -60 0 0 {name=p19 lab=VDD}
+C {iopin.sym} 40 -30 0 0 {name=p20 lab=VSS}
 T {DECISION} 1200 -760 0 0 0.4 0.4 {}
 T {small inverter, so the high-impedance X stays lightly loaded} 1100 -680 0 0 0.2 0.2 {}
 T {M12 parks X one VGS above Y after a decision, so X has little to swing on the way back.} 1100 -180 0 0 0.2 0.2 {}
@@ -116,19 +117,18 @@ C {lab_pin.sym} 820 770 0 1 {name=l210 sig_type=std_logic lab=TRIMB3}
 C {lab_pin.sym} 820 830 0 1 {name=l211 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 800 0 1 {name=l212 sig_type=std_logic lab=VSS}
 T {HOLD SWITCH DRIVE} 1200 550 0 0 0.4 0.4 {}
-T {weak inverter, the slow edge keeps the switch kick off SRC2} 1350 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 650 0 0 {name=MH3 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 650 0 0 {name=MH3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 650 0 0 {name=l225 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1320 620 0 1 {name=l226 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 680 0 1 {name=l227 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 1320 650 0 1 {name=l228 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MH4 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 800 0 0 {name=MH4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 800 0 0 {name=l229 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1320 770 0 1 {name=l230 sig_type=std_logic lab=HOLDB}
-C {lab_pin.sym} 1320 830 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 830 0 1 {name=l231 sig_type=std_logic lab=HOLDS}
 C {lab_pin.sym} 1320 800 0 1 {name=l232 sig_type=std_logic lab=VSS}
 T {RESET BOOST} 200 1000 0 0 0.4 0.4 {}
-T {BOOST = TRIP and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
+T {BOOST = TRIP and not HOLD and EN, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
 T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse BOOST.} 200 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MD1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=Y}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 520 1350 0 1 {name=l1016 sig_type=std_logic lab=VSS}
 T {slow rise of YD} 560 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1150 0 0 {name=l1017 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=BOOSTE}
 C {lab_pin.sym} 820 1180 0 1 {name=l1019 sig_type=std_logic lab=BOOSTP}
 C {lab_pin.sym} 820 1150 0 1 {name=l1020 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -201,3 +201,35 @@ C {lab_pin.sym} 500 1730 0 1 {name=l1054 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 1 {name=l1119 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 900 1730 0 1 {name=l1120 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1050 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 1050 0 0 {name=l5000 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 820 1020 0 1 {name=l5001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 1080 0 1 {name=l5002 sig_type=std_logic lab=BOOSTE}
+C {lab_pin.sym} 820 1050 0 1 {name=l5003 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 1400 0 0 {name=l5004 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 1220 1370 0 1 {name=l5005 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1220 1430 0 1 {name=l5006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1400 0 1 {name=l5007 sig_type=std_logic lab=VSS}
+T {EN keeps BOOST low in DC, where HOLD no longer follows TRIP.} 200 1090 0 0 0.2 0.2 {}
+T {ENB is static, so its PMOS sits at the top of the stack, wide for the BOOST rise} 860 980 0 0 0.2 0.2 {}
+T {ENABLE INVERTER} 1900 1000 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MEN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1980 1200 0 0 {name=l5008 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2020 1170 0 1 {name=l5009 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2020 1230 0 1 {name=l5010 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2020 1200 0 1 {name=l5011 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1350 0 0 {name=MEN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 1350 0 0 {name=l5012 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2020 1320 0 1 {name=l5013 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2020 1380 0 1 {name=l5014 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2020 1350 0 1 {name=l5015 sig_type=std_logic lab=VSS}
+T {minimum size, RSTEN is static} 2060 1400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 950 0 0 {name=MH6 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 950 0 0 {name=l5000 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 920 0 1 {name=l5001 sig_type=std_logic lab=HOLDS}
+C {lab_pin.sym} 1320 980 0 1 {name=l5002 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 950 0 1 {name=l5003 sig_type=std_logic lab=VSS}
+T {MH6 is a resistor that slows the fall of HOLDB, so the hold switch turns on over about a ns} 1350 1010 0 0 0.2 0.2 {}
+T {and its kick on SRC2 stays small. Its gate is static, so no edge couples onto HOLDB.} 1350 1030 0 0 0.2 0.2 {}
+T {fast release, the shift ends as the reset starts} 1350 610 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ T {bottom plate on VSS} 400 -370 0 0 0.2 0.2 {}
 T {IN goes straight into the gate, so RSTB rises} 1700 -240 0 0 0.2 0.2 {}
 T {without waiting for SLOW to recharge.} 1700 -220 0 0 0.2 0.2 {}
 T {RSTB wire to the CSA} 1680 -320 0 0 0.2 0.2 {}
-T {HOLD = IN and RSTB} 1200 -50 0 0 0.2 0.2 {}
+T {HOLD = IN and RSTB and EN} 1200 -50 0 0 0.2 0.2 {}
 T {wire to the comparator} 1880 70 0 0 0.2 0.2 {}
 T {Stacks are balanced so the falling trip sits near 0.35 VDD.} 700 -160 0 0 0.2 0.2 {}
 T {The trip then scales with VDD, and the cap corner offsets the VDD corner.} 700 -140 0 0 0.2 0.2 {}
@@ -55,16 +55,11 @@ C {lab_pin.sym} 440 -390 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 540 -420 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 540 -450 0 1 {name=l15 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 540 -390 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -520 0 0 {name=M4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -520 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -520 0 0 {name=l17 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 760 -550 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -520 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 760 -490 0 1 {name=l20 sig_type=std_logic lab=PMID}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 -420 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -420 0 0 {name=l21 sig_type=std_logic lab=SLOW}
-C {lab_pin.sym} 760 -450 0 1 {name=l22 sig_type=std_logic lab=PMID}
-C {lab_pin.sym} 760 -420 0 1 {name=l23 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 760 -390 0 1 {name=l24 sig_type=std_logic lab=FIRE}
+C {lab_pin.sym} 760 -490 0 1 {name=l20 sig_type=std_logic lab=FIRE}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 -320 0 0 {name=M6 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -320 0 0 {name=l25 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 760 -350 0 1 {name=l26 sig_type=std_logic lab=FIRE}
@@ -157,7 +152,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1440 220 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 mo
 C {lab_pin.sym} 1420 220 0 0 {name=l95 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1460 190 0 1 {name=l96 sig_type=std_logic lab=NH1}
 C {lab_pin.sym} 1460 220 0 1 {name=l97 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1460 250 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 250 0 1 {name=l98 sig_type=std_logic lab=NH2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1640 20 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 20 0 0 {name=l99 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 1660 -10 0 1 {name=l100 sig_type=std_logic lab=VDD}
@@ -171,3 +166,19 @@ C {lab_pin.sym} 1660 150 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1840 70 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1840 40 0 1 {name=l107 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1840 100 0 1 {name=l108 sig_type=std_logic lab=VSS}
+T {EN keeps HOLD low in every DC solution, where RSTEN is low, so no DC path} 1200 -30 0 0 0.2 0.2 {}
+T {leads from TRIP through the hold shift back to the trip point.} 1200 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 20 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 20 0 0 {name=l5000 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1060 -10 0 1 {name=l5001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 50 0 1 {name=l5002 sig_type=std_logic lab=HOLDB}
+C {lab_pin.sym} 1060 20 0 1 {name=l5003 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 320 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 320 0 0 {name=l5004 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1460 290 0 1 {name=l5005 sig_type=std_logic lab=NH2}
+C {lab_pin.sym} 1460 350 0 1 {name=l5006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 320 0 1 {name=l5007 sig_type=std_logic lab=VSS}
+T {one PMOS of twice the length instead of a stack, so no mid node floats} 800 -560 0 0 0.2 0.2 {}
+T {and is kicked over VDD when SLOW rises} 800 -540 0 0 0.2 0.2 {}
+T {third input of the HOLD gate, sized as the other two} 900 80 0 0 0.2 0.2 {}
+T {third device of the series stack} 1500 360 0 0 0.2 0.2 {}
