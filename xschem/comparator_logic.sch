@@ -40,7 +40,7 @@ C {lab_pin.sym} 1320 -400 0 1 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -250 0 0 {name=M12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -250 0 0 {name=l57 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -280 0 1 {name=l58 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=PARK}
 C {lab_pin.sym} 1320 -250 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {OUTPUTS} 1500 -760 0 0 0.4 0.4 {}
 T {TRIP unmasked, OUT = NOR(Y, MASK)} 1500 -700 0 0 0.2 0.2 {}
@@ -233,3 +233,10 @@ C {lab_pin.sym} 1320 950 0 1 {name=l5003 sig_type=std_logic lab=VSS}
 T {MH6 is a resistor that slows the fall of HOLDB, so the hold switch turns on over about a ns} 1350 1010 0 0 0.2 0.2 {}
 T {and its kick on SRC2 stays small. Its gate is static, so no edge couples onto HOLDB.} 1350 1030 0 0 0.2 0.2 {}
 T {fast release, the shift ends as the reset starts} 1350 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -100 0 0 {name=MPK l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 -100 0 0 {name=l5000 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1320 -130 0 1 {name=l5001 sig_type=std_logic lab=PARK}
+C {lab_pin.sym} 1320 -70 0 1 {name=l5002 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1320 -100 0 1 {name=l5003 sig_type=std_logic lab=VSS}
+T {park switch, twice M12 so the park level hardly moves} 1360 -60 0 0 0.2 0.2 {}
+T {With RSTEN low the park is open and X goes to a rail after a decision, so a masked pixel under its baseline draws no crowbar current in the inverter.} 1100 -20 0 0 0.2 0.2 {}
