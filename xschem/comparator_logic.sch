@@ -128,12 +128,12 @@ C {lab_pin.sym} 1320 770 0 1 {name=l230 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 1320 830 0 1 {name=l231 sig_type=std_logic lab=HOLDS}
 C {lab_pin.sym} 1320 800 0 1 {name=l232 sig_type=std_logic lab=VSS}
 T {RESET BOOST} 200 1000 0 0 0.4 0.4 {}
-T {BOOST = TRIP and not HOLD and EN, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
+T {BOOST = TRIP and EN and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
 T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse BOOST.} 200 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MD1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 320 1170 0 1 {name=l1002 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 1230 0 1 {name=l1003 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 320 1230 0 1 {name=l1003 sig_type=std_logic lab=YBP}
 C {lab_pin.sym} 320 1200 0 1 {name=l1004 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1350 0 0 {name=MD2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1350 0 0 {name=l1005 sig_type=std_logic lab=Y}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 520 1350 0 1 {name=l1016 sig_type=std_logic lab=VSS}
 T {slow rise of YD} 560 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1150 0 0 {name=l1017 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=BOOSTE}
+C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1180 0 1 {name=l1019 sig_type=std_logic lab=BOOSTP}
 C {lab_pin.sym} 820 1150 0 1 {name=l1020 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -201,18 +201,6 @@ C {lab_pin.sym} 500 1730 0 1 {name=l1054 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 1 {name=l1119 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 900 1730 0 1 {name=l1120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1050 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 1050 0 0 {name=l5000 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 820 1020 0 1 {name=l5001 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1080 0 1 {name=l5002 sig_type=std_logic lab=BOOSTE}
-C {lab_pin.sym} 820 1050 0 1 {name=l5003 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1400 0 0 {name=MN6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1180 1400 0 0 {name=l5004 sig_type=std_logic lab=ENB}
-C {lab_pin.sym} 1220 1370 0 1 {name=l5005 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1220 1430 0 1 {name=l5006 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1400 0 1 {name=l5007 sig_type=std_logic lab=VSS}
-T {EN keeps BOOST low in DC, where HOLD no longer follows TRIP.} 200 1090 0 0 0.2 0.2 {}
-T {ENB is static, so its PMOS sits at the top of the stack, wide for the BOOST rise} 860 980 0 0 0.2 0.2 {}
 T {ENABLE INVERTER} 1900 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1200 0 0 {name=MEN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 1200 0 0 {name=l5008 sig_type=std_logic lab=EN}
@@ -240,3 +228,16 @@ C {lab_pin.sym} 1320 -70 0 1 {name=l5002 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1320 -100 0 1 {name=l5003 sig_type=std_logic lab=VSS}
 T {park switch, twice M12 so the park level hardly moves} 1360 -60 0 0 0.2 0.2 {}
 T {With RSTEN low the park is open and X goes to a rail after a decision, so a masked pixel under its baseline draws no crowbar current in the inverter.} 1100 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1280 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 1280 0 0 {name=l5000 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 320 1250 0 1 {name=l5001 sig_type=std_logic lab=YBP}
+C {lab_pin.sym} 320 1310 0 1 {name=l5002 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 320 1280 0 1 {name=l5003 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1350 0 0 {name=MD6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 1350 0 0 {name=l5004 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 120 1320 0 1 {name=l5005 sig_type=std_logic lab=YB}
+C {lab_pin.sym} 120 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
+T {ENB holds YB low and so BOOST low while RSTEN is low. HOLD no longer follows TRIP then,} 200 1090 0 0 0.2 0.2 {}
+T {and the fast Y to YD chain stays still in every DC sweep across the trip point.} 200 1110 0 0 0.2 0.2 {}
+T {ENB gate, minimum size} 20 1420 0 0 0.2 0.2 {}

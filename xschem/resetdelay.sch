@@ -46,7 +46,7 @@ C {lab_pin.sym} 260 -400 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -370 0 1 {name=l8 sig_type=std_logic lab=TAIL}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 -300 0 0 {name=M3 l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -300 0 0 {name=l9 sig_type=std_logic lab=VBDLY}
-C {lab_pin.sym} 260 -330 0 1 {name=l10 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 260 -330 0 1 {name=l10 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 260 -300 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -270 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 440 -420 0 0 {name=C1 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
@@ -182,3 +182,16 @@ T {one PMOS of twice the length instead of a stack, so no mid node floats} 800 -
 T {and is kicked over VDD when SLOW rises} 800 -540 0 0 0.2 0.2 {}
 T {third input of the HOLD gate, sized as the other two} 900 80 0 0 0.2 0.2 {}
 T {third device of the series stack} 1500 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -520 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -220 -520 0 0 {name=l5000 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -180 -550 0 1 {name=l5001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -180 -490 0 1 {name=l5002 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} -180 -520 0 1 {name=l5003 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -400 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -220 -400 0 0 {name=l5004 sig_type=std_logic lab=EN}
+C {lab_pin.sym} -180 -430 0 1 {name=l5005 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} -180 -370 0 1 {name=l5006 sig_type=std_logic lab=SINK}
+C {lab_pin.sym} -180 -400 0 1 {name=l5007 sig_type=std_logic lab=VSS}
+T {EN gates the input, so with RSTEN low SLOW stays high whatever TRIP does.} -400 -680 0 0 0.2 0.2 {}
+T {The Schmitt trigger then never snaps in a DC solution, whose sweeps crossed its fold.} -400 -660 0 0 0.2 0.2 {}
+T {sized as M1 and M2} -150 -330 0 0 0.2 0.2 {}
