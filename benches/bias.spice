@@ -87,3 +87,22 @@ XMbdly_ref vbdly_ref vbdly_ref VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 Rbdly vbdly_ref VBDLY 5k
 Cbdly VBDLY VSS 300f
 .ends bias
+
+* RANGE-1 TRIP RAISE
+* A periphery generator forces 0.4 V over an rppd of the degeneration's width
+* and 32 times its length (1120 um), and mirrors that current into a replica of
+* the pixel's raise sink (6u/6u). The sink is then 0.4 V / 32R, about 0.7 uA,
+* and the raise R times that, 12.5 mV, at every corner. The line reaches the
+* channel as the global net vbraise_line, since the decks wire the bias and
+* channel ports by position.
+.global vbraise_line
+.subckt raisebias VBRAISE VDD VSS
+Braise raise_top VSS v={0.4*min(1, 1.1*v(VDD, VSS)/vdd)}
+XRraise raise_top raise_sense VSS rppd w=0.5e-6 l=1120e-6 m=1 b=0
+Vraise_sense raise_sense VSS 0
+Fraise VDD vbraise_r Vraise_sense 1
+XMBRAISE vbraise_r vbraise_r VSS VSS sg13_lv_nmos w=6u l=6u ng=1 m=1
+Rbraise vbraise_r VBRAISE 5k
+Cbraise VBRAISE VSS 300f
+.ends raisebias
+xraisebias vbraise_line vdd_bias 0 raisebias

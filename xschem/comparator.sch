@@ -20,8 +20,9 @@ C {ipin.sym} 40 -240 0 0 {name=p13 lab=RANGEB}
 C {opin.sym} 40 -210 0 0 {name=p14 lab=X}
 C {ipin.sym} 40 -180 0 0 {name=p15 lab=VBCMP}
 C {ipin.sym} 40 -150 0 0 {name=p16 lab=VBDAC}
-C {iopin.sym} 40 -120 0 0 {name=p17 lab=VDD}
-C {iopin.sym} 40 -90 0 0 {name=p18 lab=VSS}
+C {ipin.sym} 40 -120 0 0 {name=p17 lab=VBRAISE}
+C {iopin.sym} 40 -90 0 0 {name=p18 lab=VDD}
+C {iopin.sym} 40 -60 0 0 {name=p19 lab=VSS}
 T {equal currents at the trip point, so the offset is R times the DAC current difference} 200 -900 0 0 0.2 0.2 {}
 T {wide loads keep 0.15 V on the pair at ss 1.08 V -20 C, top code} 200 -680 0 0 0.2 0.2 {}
 T {about 18 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
@@ -85,12 +86,12 @@ C {lab_pin.sym} 980 -600 0 0 {name=l37 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1020 -630 0 1 {name=l38 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -570 0 1 {name=l39 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1020 -600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M8 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M8 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -400 0 0 {name=l41 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1020 -430 0 1 {name=l42 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1020 -370 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 -400 0 0 {name=l45 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 820 -430 0 1 {name=l46 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
@@ -265,8 +266,6 @@ C {lab_pin.sym} 1620 1230 0 1 {name=l1039 sig_type=std_logic lab=TAILB}
 C {lab_pin.sym} 1620 1200 0 1 {name=l1040 sig_type=std_logic lab=VSS}
 T {switch, 2u for little drop at 12 uA} 1660 1250 0 0 0.2 0.2 {}
 T {TRIP POINT RAISE} 2100 1000 0 0 0.4 0.4 {}
-T {In range 1 a sink on SRC2 raises the trip point by R times its current while the reset runs (about 36 mV, 1.2 ke-). Range 2 has half the gain and a faster loop, and needs no raise.} 2100 1050 0 0 0.2 0.2 {}
-T {This stops the reset early by the charge that the CSA still delivers after RSTB rises.} 2100 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 1200 0 0 {name=l1045 sig_type=std_logic lab=BOOST}
 C {lab_pin.sym} 2220 1170 0 1 {name=l1046 sig_type=std_logic lab=SRC2}
@@ -279,12 +278,11 @@ C {lab_pin.sym} 600 1730 0 1 {name=l1056 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 1700 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 700 1670 0 1 {name=l1057 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 700 1730 0 1 {name=l1058 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MR3 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 1350 0 0 {name=l1101 sig_type=std_logic lab=VBCMP}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MR3 l=6u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 1350 0 0 {name=l1101 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2520 1320 0 1 {name=l1102 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 2520 1380 0 1 {name=l1103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 1350 0 1 {name=l1104 sig_type=std_logic lab=VSS}
-T {2 uA, twice the VBCMP replica} 2560 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1200 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1200 0 0 {name=l1105 sig_type=std_logic lab=RANGEB}
 C {lab_pin.sym} 2520 1170 0 1 {name=l1106 sig_type=std_logic lab=RSINK}
@@ -296,3 +294,11 @@ C {lab_pin.sym} 800 1670 0 1 {name=l1117 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 800 1730 0 1 {name=l1118 sig_type=std_logic lab=VSS}
 T {RESET BOOST WIRE LOADS} 200 1550 0 0 0.4 0.4 {}
 T {switch, gate at logic levels from HOLDB} 2600 470 0 0 0.2 0.2 {}
+T {In range 1 a sink on SRC2 raises the trip point by R times its current while the reset runs, so the reset stops early by the charge that the CSA still delivers after RSTB rises.} 2100 1050 0 0 0.2 0.2 {}
+T {8u/1u in weak inversion, so N3 follows the boost step within a ns.} 700 -300 0 0 0.2 0.2 {}
+T {At 4u/2u it held X up for 3 ns at ss, and small hits landed 1.5 ke- low.} 700 -280 0 0 0.2 0.2 {}
+T {VBRAISE mirrors a reference voltage over a matched rppd, so the sink adds a fixed 12.5 mV at the sources (about 16 mV at the input) at every corner.} 2100 1070 0 0 0.2 0.2 {}
+T {It is sized for the fastest CSA lag (ff, 1.32 V, -20 C, wcs passives), where a larger raise lands the 10 ke- hit over its threshold. Range 2 needs none.} 2100 1090 0 0 0.2 0.2 {}
+T {The boosted tail moves the trip point up by a further 10 mV (ss) to 18 mV (ff), because the second stage's mirror offset grows with its current.} 2100 1110 0 0 0.2 0.2 {}
+T {replica of the VBRAISE reference, about 0.7 uA. 6u/6u rather than 2u/2u: the larger drain} 2560 1400 0 0 0.2 0.2 {}
+T {charge that RSINK takes from SRC2 as BOOST closes lifted small hits at ss_hot by about 250 e-.} 2560 1420 0 0 0.2 0.2 {}
