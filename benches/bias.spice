@@ -88,11 +88,12 @@ Rbdly vbdly_ref VBDLY 5k
 Cbdly VBDLY VSS 300f
 .ends bias
 
-* RANGE-1 TRIP RAISE
+* TRIP RAISE
 * A periphery generator forces 0.4 V over an rppd of the degeneration's width
 * and 32 times its length (1120 um), and mirrors that current into a replica of
-* the pixel's raise sink (6u/6u). The sink is then 0.4 V / 32R, about 0.7 uA,
-* and the raise R times that, 12.5 mV, at every corner. The line reaches the
+* three pixel sink units (2u/6u each). The range-1 sinks (three units) then
+* carry 0.4 V / 32R, about 0.7 uA, and raise the trip point by R times that,
+* 12.5 mV, at every corner. Range 2 uses one unit. The line reaches the
 * channel as the global net vbraise_line, since the decks wire the bias and
 * channel ports by position.
 .global vbraise_line

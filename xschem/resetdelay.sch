@@ -22,7 +22,7 @@ T {without waiting for SLOW to recharge.} 1700 -220 0 0 0.2 0.2 {}
 T {RSTB wire to the CSA} 1680 -320 0 0 0.2 0.2 {}
 T {HOLD = IN and RSTB and EN} 1200 -50 0 0 0.2 0.2 {}
 T {wire to the comparator} 1880 70 0 0 0.2 0.2 {}
-T {Stacks are balanced so the falling trip sits near 0.35 VDD.} 700 -160 0 0 0.2 0.2 {}
+T {Pull-up and NMOS stack are balanced so the falling trip sits near 0.35 VDD.} 700 -160 0 0 0.2 0.2 {}
 T {The trip then scales with VDD, and the cap corner offsets the VDD corner.} 700 -140 0 0 0.2 0.2 {}
 T {A PMOS-set trip gave a 40% delay spread over the corners.} 700 -120 0 0 0.2 0.2 {}
 T {Buffer FIRE before the gate. Without it the RSTB edge} 1200 -980 0 0 0.2 0.2 {}
