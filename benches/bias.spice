@@ -3,7 +3,7 @@
 * pin leaves through 5 kohm with a 300 fF bypass, as a bias line does. The
 * references follow the supply while it ramps up and are constant above 90% of
 * it, so the solver never sits on the kink.
-.subckt bias VBN VCASN VBP VCASP VBRST VDUMP VBL VFB VBIFB VBSF VBCMP VBDAC VBDLY VDD VSS
+.subckt bias VBN VCASN VBP VCASP VBRST VDUMP VBL VFB VBIFB VBSF VBCMP VBDAC VBDLY VBRAISE VDD VSS
 
 * CSA AND ELECTRODE BIAS
 * sink, replica 8u/3u is 1/8 of XM1 (64u/3u), 3 uA for 24 uA
@@ -86,18 +86,13 @@ Bbdly_ref VDD vbdly_ref i={1u*min(1, 1.1*v(VDD, VSS)/vdd)}
 XMbdly_ref vbdly_ref vbdly_ref VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
 Rbdly vbdly_ref VBDLY 5k
 Cbdly VBDLY VSS 300f
-.ends bias
 
 * TRIP RAISE
 * A periphery generator forces 0.4 V over an rppd of the degeneration's width
 * and 32 times its length (1120 um), and mirrors that current into a replica of
 * three pixel sink units (2u/6u each). The range-1 sinks (three units) then
 * carry 0.4 V / 32R, about 0.7 uA, and raise the trip point by R times that,
-* 12.5 mV, at every corner. Range 2 uses one unit. The line reaches the
-* channel as the global net vbraise_line, since the decks wire the bias and
-* channel ports by position.
-.global vbraise_line
-.subckt raisebias VBRAISE VDD VSS
+* 12.5 mV, at every corner. Range 2 uses one unit.
 Braise raise_top VSS v={0.4*min(1, 1.1*v(VDD, VSS)/vdd)}
 XRraise raise_top raise_sense VSS rppd w=0.5e-6 l=1120e-6 m=1 b=0
 Vraise_sense raise_sense VSS 0
@@ -105,5 +100,4 @@ Fraise VDD vbraise_r Vraise_sense 1
 XMBRAISE vbraise_r vbraise_r VSS VSS sg13_lv_nmos w=6u l=6u ng=1 m=1
 Rbraise vbraise_r VBRAISE 5k
 Cbraise VBRAISE VSS 300f
-.ends raisebias
-xraisebias vbraise_line vdd_bias 0 raisebias
+.ends bias

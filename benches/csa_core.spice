@@ -11,7 +11,7 @@ Drawn csa core: range-1 gain for a 5 ke- hit
 * with the reset current steered to VDUMP.
 vdd vdd 0 {vdd}
 vsupply_bias vdd_bias 0 {vdd}
-xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vdd_bias 0 bias
+xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vbraise vdd_bias 0 bias
 xsensor elec 0 sensor charge={charge}
 xcsa elec elec csa_out range rstb vbn vcasn vbp vcasp vbrst vdump vbl vdd 0 csa
 xelbias elec csa_out vfb vbifb vdd 0 elbias

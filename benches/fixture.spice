@@ -5,7 +5,7 @@
 * own supply, so vdd carries the channel alone.
 vdd vdd 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
 vsupply_bias vdd_bias 0 pwl(0 {vdd*(1-ramp)} 1u {vdd})
-xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb_bias vbifb vbsf vbcmp vbdac vbdly vdd_bias 0 bias
+xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb_bias vbifb vbsf vbcmp vbdac vbdly vbraise vdd_bias 0 bias
 
 * BASELINE SHIFT
 * In DC the CSA output follows the feedback gate one to one, so a threshold
@@ -23,5 +23,5 @@ rth vth_source vth 20k
 cth vth 0 1p
 
 xchannel elec hit trim0 trim1 trim2 trim3 range rsten mask vth
-+ vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vdd 0 channel
++ vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vbraise vdd 0 channel
 xhitload hit vdd 0 hitload

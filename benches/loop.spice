@@ -10,7 +10,7 @@ Pixel channel: CSA loop gain and phase margin in both ranges
 * through the probe instead of in the channel. Loads as in the channel.
 vdd vdd 0 {vdd}
 vsupply_bias vdd_bias 0 {vdd}
-xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vdd_bias 0 bias
+xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vbraise vdd_bias 0 bias
 xsensor elec 0 sensor charge=0
 xcsa elec gate csa_out range rstb vbn vcasn vbp vcasp vbrst vdump vbl vdd 0 csa
 xelbias elec csa_out vfb vbifb vdd 0 elbias

@@ -1,17 +1,15 @@
 * PIXEL CHANNEL
 * The reset delay takes the comparator's unmasked decision (trip), so a
 * masked pixel still resets and its input reaches its rest point at power-up.
-* The trip raise bias arrives on the global net vbraise_line from
-* benches/bias.spice, because the benches wire the channel's ports by position.
 .subckt channel ELEC HIT TRIM0 TRIM1 TRIM2 TRIM3 RANGE RSTEN MASK VTH
-+ VBN VCASN VBP VCASP VBRST VDUMP VBL VFB VBIFB VBSF VBCMP VBDAC VBDLY VDD VSS
++ VBN VCASN VBP VCASP VBRST VDUMP VBL VFB VBIFB VBSF VBCMP VBDAC VBDLY VBRAISE VDD VSS
 
 * BLOCKS
 xcsa ELEC ELEC csa_out RANGE rstb VBN VCASN VBP VCASP VBRST VDUMP VBL VDD VSS csa
 xelbias ELEC csa_out VFB VBIFB VDD VSS elbias
 xfollower csa_out follower_out VBSF VDD VSS follower
 xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision
-+ VBCMP VBDAC vbraise_line VDD VSS comparator
++ VBCMP VBDAC VBRAISE VDD VSS comparator
 xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE RSTEN HIT trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
 + VDD VSS comparator_logic
 xresetdelay trip RSTEN rstb hold VBDLY VDD VSS resetdelay
