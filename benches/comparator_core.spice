@@ -11,7 +11,9 @@ xsettings trim0 trim1 trim2 trim3 range rsten mask vdd_bias 0 settings code={cod
 
 * INPUTS
 * INP sees about the follower's output resistance, and the threshold line is
-* slow and loaded as in the fixture. HOLD rests low, as resetdelay leaves it.
+* slow and loaded as in the fixture. HOLD rests low, as resetdelay leaves it,
+* and RSTEN is low as in the trim search, so the hold shift, the boost and the
+* range-1 raise stay off.
 vinp inp_source 0 pwl(0 {start} 20n {start} 21n {target})
 rinp inp_source inp 20k
 cinp inp 0 4f
@@ -24,14 +26,15 @@ chold hold 0 2f
 * CORE, LOGIC AND NEXT STAGE
 xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision vbcmp vbdac vdd 0
 + comparator
-xlogic decision trim0 trim1 trim2 trim3 mask hold range hit trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
+xlogic decision trim0 trim1 trim2 trim3 mask hold range rsten hit trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
 + vdd 0 comparator_logic
 xhitload hit vdd 0 hitload
 
 * Each code's trip point comes from a DC sweep of INP. The input then starts
 * 30 mV under it and steps to 5 mV over or 5 mV under, and HIT must rise or
-* stay low within 180 ns. Every measure has its own name, so one that finds
-* nothing leaves its name undefined and stops the run.
+* stay low within 180 ns. Each analysis starts a new plot, so a measure that
+* finds nothing leaves its name undefined there, and reading it stops the run
+* with an error instead of reusing the last code's value.
 .control
 set missed = 0
 foreach code 0 8 15
