@@ -7,8 +7,8 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 
 # Magic writes rppd without EXTBlock. It is drawn here as the kit's cifout
-# rule would draw it: the resistor's poly grown by 0.18 um, with gaps under
-# 0.31 um closed.
+# rule would draw it: the resistor body (PolyRes) and its heads grown by
+# 0.18 um, with gaps under 0.31 um closed.
 path = sys.argv[1]
 layout = db.Layout()
 layout.read(path)
@@ -19,6 +19,6 @@ poly = db.Region(top.begin_shapes_rec(layout.layer(*GATPOLY)))
 body = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
 grow = round(0.18 / layout.dbu)
 close = round(0.155 / layout.dbu)
-block = poly.interacting(body).sized(grow).sized(close).sized(-close)
+block = (body + poly.interacting(body)).merged().sized(grow).sized(close).sized(-close)
 top.shapes(layout.layer(*EXTBLOCK)).insert(block)
 layout.write(path)
