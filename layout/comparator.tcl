@@ -11,12 +11,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc hwire {layer y x1 x2 {w 0.3}} {
+proc hwire {layer y x1 x2 {w 0.2}} {
     set h [expr {$w / 2.0}]
     rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
 }
 
-proc vwire {layer x y1 y2 {w 0.3}} {
+proc vwire {layer x y1 y2 {w 0.2}} {
     set h [expr {$w / 2.0}]
     rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
 }
@@ -259,7 +259,7 @@ foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR4 2 
 hwire m2 [level c1 0] [px M3 G] [px MR3 G]
 hwire m2 [level c1 1] [px MR2 G] [px MT3 G]
 hwire m2 [level c1 2] [px PA0 G] [px PA1 G]
-hwire m2 [level c1 2] [expr {[px MR4 G] - 0.3}] [expr {[px MR4 G] + 0.3}]
+hwire m2 [level c1 2] [expr {[px MR4 G] - 0.3}] [expr {[px MR4 G] + 0.3}] 0.3
 hwire m2 [level c1 3] [px PB0 G] [px PB1 G]
 set n3_x 34.0
 hwire m2 [level c1 3] [px M8 G] [px M9 G]
@@ -346,17 +346,17 @@ foreach {index top} [list 0 [expr {$yrow(2) + 0.25}] 1 [expr {$yrow(3) + 0.25}] 
 # VDD from C2 to the well ring
 riser $vdd_x [level c2 7] 33.3
 via 1 $vdd_x 33.3
-vwire m2 $vdd_x 33.25 33.45
+vwire m2 $vdd_x 33.25 33.45 0.3
 
 # CHANNEL C3: PMOS GATES
 for {set index 0} {$index < 4} {incr index} {
     foreach {port track} {G0 0 G1 1} {
         stub [px SW$index $port] [py SW$index $port] [level c3 $track]
-        hwire m2 [level c3 $track] [expr {[px SW$index $port] - 0.3}] [expr {[px SW$index $port] + 0.3}]
+        hwire m2 [level c3 $track] [expr {[px SW$index $port] - 0.3}] [expr {[px SW$index $port] + 0.3}] 0.3
     }
 }
 stub [px MH2 G] [py MH2 G] [level c3 1]
-hwire m2 [level c3 1] [expr {[px MH2 G] - 0.3}] [expr {[px MH2 G] + 0.3}]
+hwire m2 [level c3 1] [expr {[px MH2 G] - 0.3}] [expr {[px MH2 G] + 0.3}] 0.3
 foreach {name track} {MH5 4 MH1 4 M4 2 M6 2 M5 3 M7 3} {
     stub [px $name G] [py $name G] [level c3 $track]
 }
