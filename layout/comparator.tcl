@@ -147,15 +147,15 @@ foreach name {PD0 PD1} {
 device MR2 sg13_lv_nmos 23.6 [line $n2 1] w 1 l 0.13 nf 1 topc 0 botc 1
 device MB1 sg13_lv_nmos 25.8 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device MB2 sg13_lv_nmos 29.0 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
-device M8 sg13_lv_nmos 32.4 [line $n2 4] w 4 l 2 nf 1 topc 0 botc 1
-device M9 sg13_lv_nmos 35.8 [line $n2 4] w 4 l 2 nf 1 topc 0 botc 1
-device MR4 sg13_lv_nmos 38.3 [line $n2 1] w 1 l 0.13 nf 1 topc 0 botc 1
-device MR3 sg13_lv_nmos 40.6 [line $n2 4] w 4 l 2 nf 1 topc 0 botc 1
+device M8 sg13_lv_nmos 32.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
+device M9 sg13_lv_nmos 36.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
 
 # TAIL ROW
 device M3 sg13_lv_nmos 14.0 [line $n1 3] w 3 l 2 nf 4 topc 1 botc 0 conn_gates 1
 device MT2 sg13_lv_nmos 25.0 [line $n1 6] w 6 l 2 nf 4 topc 1 botc 0 conn_gates 1
 device MT3 sg13_lv_nmos 31.6 [line $n1 2] w 2 l 0.13 nf 1 topc 1 botc 0
+device MR4 sg13_lv_nmos 33.0 [line $n1 1] w 1 l 0.13 nf 1 topc 1 botc 0
+device MR3 sg13_lv_nmos 37.6 [line $n1 6] w 6 l 6 nf 1 topc 1 botc 0
 
 # PMOS ROW
 # Each switch pair shares its DAC node: left finger to SRC1, right to SRC2.
@@ -169,8 +169,8 @@ device MH5 sg13_lv_pmos 14.2 [line $p1 0.5] w 0.5 l 0.13 nf 1 topc 1 botc 0
 device MH1 sg13_lv_pmos 16.6 [line $p1 1.5] w 1.5 l 2 nf 1 topc 1 botc 0
 device M4 sg13_lv_pmos 20.5 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates 1
 device M5 sg13_lv_pmos 23.6 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates 1
-device M7 sg13_lv_pmos 32.09 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates 1
-device M6 sg13_lv_pmos 35.49 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates 1
+device M7 sg13_lv_pmos 32.1 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates 1
+device M6 sg13_lv_pmos 36.1 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates 1
 rect nwell 3.0 25.0 37.5 33.0
 
 # TAPS
@@ -244,24 +244,33 @@ foreach index {1 3} {
 }
 stub [px MT3 D] $n1 [level c0 0]
 stub [px MT3 S] $n1 [level c0 1]
+stub [px MR4 D] $n1 [level c0 1]
+stub [px MR4 S] $n1 [level c0 0]
+stub [px MR3 D] $n1 [level c0 0]
+vwire m1 [px MR3 S] 0.3 $n1 0.26
 set tail_x 8.6
+set rsink_x 33.6
 hwire m2 [level c0 0] $tail_x [px MT3 D]
 hwire m2 [level c0 1] [contact MT2 0] [px MT3 S]
+hwire m2 [level c0 0] [px MR4 S] [px MR3 D]
+hwire m2 [level c0 1] [px MR4 D] $rsink_x
 riser $tail_x [level c0 0] [level c2 5]
+riser $rsink_x [level c0 1] [level c2 5]
 
 # CHANNEL C1: GATES OF THE NMOS ROWS
-foreach {name track} {M3 0 MT2 0 MT3 1} {
+foreach {name track} {M3 0 MT2 0 MT3 1 MR4 2 MR3 0} {
     stub [px $name G] [py $name G] [level c1 $track]
 }
-foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR4 2 MR3 0} {
+foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3} {
     stub [px $name G] [py $name G] [level c1 $track]
 }
-hwire m2 [level c1 0] [px M3 G] [px MR3 G]
+hwire m2 [level c1 0] [px M3 G] [px MB2 G]
+hwire m2 [level c1 0] [expr {[px MR3 G] - 0.3}] [expr {[px MR3 G] + 0.3}] 0.3
 hwire m2 [level c1 1] [px MR2 G] [px MT3 G]
 hwire m2 [level c1 2] [px PA0 G] [px PA1 G]
 hwire m2 [level c1 2] [expr {[px MR4 G] - 0.3}] [expr {[px MR4 G] + 0.3}] 0.3
 hwire m2 [level c1 3] [px PB0 G] [px PB1 G]
-set n3_x 34.0
+set n3_x 34.5
 hwire m2 [level c1 3] [px M8 G] [px M9 G]
 riser $n3_x [level c1 3] [level c2 1]
 
@@ -287,14 +296,11 @@ stub [px MB1 D] $bleed_top [level c2 3]
 stub [px MB1 S] $bleed_top [level c2 0]
 stub [px MB2 D] $bleed_top [level c2 4]
 stub [px MB2 S] $bleed_top [level c2 0]
-stub [px M8 D] $wide_top [level c2 1]
-stub [px M8 S] $wide_top [level c2 0]
-stub [px M9 D] $wide_top [level c2 2]
-stub [px M9 S] $wide_top [level c2 0]
-stub [px MR4 D] $short_top [level c2 5]
-stub [px MR4 S] $short_top [level c2 3]
-stub [px MR3 D] $wide_top [level c2 3]
-stub [px MR3 S] $wide_top [level c2 0]
+foreach {name drain} {M8 1 M9 2} {
+    stub [contact $name 0] $wide_top [level c2 $drain]
+    stub [contact $name 1] $wide_top [level c2 0]
+    stub [contact $name 2] $wide_top [level c2 $drain]
+}
 
 set dac_level {3 4 6 7}
 for {set index 0} {$index < 4} {incr index} {
@@ -321,16 +327,15 @@ set vdd_x 37.6
 hwire m2 [level c2 0] [px PD0 D] 43.6
 via 1 43.6 [level c2 0]
 hwire m2 [level c2 1] $bar(1) [px PA1 S]
-hwire m2 [level c2 1] [px M8 D] $n3_x
+hwire m2 [level c2 1] [contact M8 0] $n3_x
 hwire m2 [level c2 2] $bar(2) [px MR2 D]
-hwire m2 [level c2 2] [px M9 D] [contact M6 2]
+hwire m2 [level c2 2] [contact M9 0] [contact M9 2]
 hwire m2 [level c2 3] $trunk(0) [contact SW0 1]
 hwire m2 [level c2 3] [px PA0 D] [px MB1 D]
-hwire m2 [level c2 3] [px MR4 S] [px MR3 D]
 hwire m2 [level c2 4] $trunk(1) [contact SW1 1]
 hwire m2 [level c2 4] [px PB0 D] [px MB2 D]
 hwire m2 [level c2 5] $bar(3) [px MH5 D]
-hwire m2 [level c2 5] [px MR2 S] [px MR4 D]
+hwire m2 [level c2 5] [px MR2 S] $rsink_x
 hwire m2 [level c2 6] $trunk(2) [contact SW2 1]
 hwire m2 [level c2 6] [px MH2 S] [px MH1 D]
 hwire m2 [level c2 7] $trunk(3) [contact SW3 1]
@@ -379,9 +384,10 @@ for {set index 0} {$index < 4} {incr index} {
 pin HOLDB m2 [px MH2 G] [level c3 1]
 pin BOOST m2 [px MR2 G] [level c1 1]
 pin RANGEB m2 [px MR4 G] [level c1 2]
-pin X m2 [px M9 D] [level c2 2]
+pin X m2 [contact M9 0] [level c2 2]
 pin VBCMP m2 [px M3 G] [level c1 0]
 pin VBDAC m2 [px MH5 G] [level c3 4]
+pin VBRAISE m2 [px MR3 G] [level c1 0]
 pin VDD m3 $vdd_x 30.0
 pin VSS m2 43.0 [level c2 0]
 
