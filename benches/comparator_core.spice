@@ -24,8 +24,8 @@ rhold hold 0 2k
 chold hold 0 2f
 
 * CORE, LOGIC AND NEXT STAGE
-xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision vbcmp vbdac vdd 0
-+ comparator
+xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision vbcmp vbdac
++ vbraise_line vdd 0 comparator
 xlogic decision trim0 trim1 trim2 trim3 mask hold range rsten hit trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
 + vdd 0 comparator_logic
 xhitload hit vdd 0 hitload
