@@ -24,6 +24,7 @@ rhold hold 0 2k
 chold hold 0 2f
 
 * CORE, LOGIC AND NEXT STAGE
+* VBRAISE is the bias file's global raise line.
 xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision vbcmp vbdac
 + vbraise_line vdd 0 comparator
 xlogic decision trim0 trim1 trim2 trim3 mask hold range rsten hit trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
@@ -39,8 +40,6 @@ xhitload hit vdd 0 hitload
 set missed = 0
 foreach code 0 8 15
   alterparam code = $code
-  alterparam start = 0.6
-  alterparam target = 0.6
   reset
   dc vinp 0.66 0.90 0.5m
   let half = v(vdd)[0] / 2
