@@ -149,13 +149,17 @@ device MB1 sg13_lv_nmos 25.8 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device MB2 sg13_lv_nmos 29.0 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device M8 sg13_lv_nmos 32.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
 device M9 sg13_lv_nmos 36.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
+device MR7 sg13_lv_nmos 42.0 [line $n2 2] w 2 l 6 nf 1 topc 0 botc 1
 
 # TAIL ROW
 device M3 sg13_lv_nmos 14.0 [line $n1 3] w 3 l 2 nf 4 topc 1 botc 0 conn_gates 1
 device MT2 sg13_lv_nmos 25.0 [line $n1 6] w 6 l 2 nf 4 topc 1 botc 0 conn_gates 1
 device MT3 sg13_lv_nmos 31.6 [line $n1 2] w 2 l 0.13 nf 1 topc 1 botc 0
-device MR4 sg13_lv_nmos 33.0 [line $n1 1] w 1 l 0.13 nf 1 topc 1 botc 0
-device MR3 sg13_lv_nmos 37.6 [line $n1 6] w 6 l 6 nf 1 topc 1 botc 0
+device MT4 sg13_lv_nmos 32.9 [line $n1 4] w 4 l 0.13 nf 1 topc 1 botc 0
+device MR4 sg13_lv_nmos 34.2 [line $n1 1] w 1 l 0.13 nf 1 topc 1 botc 0
+
+# Raise sinks in 2u/6u units like their bias replica: two in MR3, one in MR7.
+device MR3 sg13_lv_nmos 42.12 [line $n1 2] w 2 l 6 nf 2 topc 1 botc 0 conn_gates 1
 
 # PMOS ROW
 # Each switch pair shares its DAC node: left finger to SRC1, right to SRC2.
@@ -174,10 +178,11 @@ device M6 sg13_lv_pmos 36.1 [line $p1 4] w 4 l 0.5 nf 2 topc 1 botc 0 conn_gates
 rect nwell 3.0 25.0 37.5 33.0
 
 # TAPS
-box 8.0 0.22 43.6 0.38
+set tap_x 49.5
+box 8.0 0.22 $tap_x 0.38
 sg13g2::subconn_draw
 rect m1 7.18 0.22 8.1 0.54
-box 43.52 0.22 43.68 20.8
+box [expr {$tap_x - 0.08}] 0.22 [expr {$tap_x + 0.08}] 20.8
 sg13g2::subconn_draw
 
 # DAC ARRAY
@@ -243,32 +248,38 @@ foreach index {1 3} {
     vwire m1 [contact MT2 $index] 0.3 $n1 0.26
 }
 stub [px MT3 D] $n1 [level c0 0]
-stub [px MT3 S] $n1 [level c0 1]
+stub [px MT4 S] $n1 [level c0 1]
 stub [px MR4 D] $n1 [level c0 1]
 stub [px MR4 S] $n1 [level c0 0]
-stub [px MR3 D] $n1 [level c0 0]
-vwire m1 [px MR3 S] 0.3 $n1 0.26
+stub [contact MR3 0] $n1 [level c0 0]
+stub [contact MR3 2] $n1 [level c0 0]
+vwire m1 [contact MR3 1] 0.3 $n1 0.26
 set tail_x 8.6
-set rsink_x 33.6
+set rsink_x 35.1
 hwire m2 [level c0 0] $tail_x [px MT3 D]
-hwire m2 [level c0 1] [contact MT2 0] [px MT3 S]
-hwire m2 [level c0 0] [px MR4 S] [px MR3 D]
+hwire m2 [level c0 1] [contact MT2 0] [px MT4 S]
+hwire m2 [level c0 0] [px MR4 S] [contact MR3 2]
 hwire m2 [level c0 1] [px MR4 D] $rsink_x
+
+# TAILM between the boost switch and its range switch
+vwire m1 [px MT3 S] $n1 3.5
+vwire m1 [px MT4 D] $n1 3.5
+hwire m1 3.5 [px MT3 S] [px MT4 D]
 riser $tail_x [level c0 0] [level c2 5]
 riser $rsink_x [level c0 1] [level c2 5]
 
 # CHANNEL C1: GATES OF THE NMOS ROWS
-foreach {name track} {M3 0 MT2 0 MT3 1 MR4 2 MR3 0} {
+foreach {name track} {M3 0 MT2 0 MT3 1 MT4 2 MR4 2 MR3 0} {
     stub [px $name G] [py $name G] [level c1 $track]
 }
-foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3} {
+foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR7 0} {
     stub [px $name G] [py $name G] [level c1 $track]
 }
 hwire m2 [level c1 0] [px M3 G] [px MB2 G]
-hwire m2 [level c1 0] [expr {[px MR3 G] - 0.3}] [expr {[px MR3 G] + 0.3}] 0.3
+hwire m2 [level c1 0] [px MR3 G] [px MR7 G]
 hwire m2 [level c1 1] [px MR2 G] [px MT3 G]
 hwire m2 [level c1 2] [px PA0 G] [px PA1 G]
-hwire m2 [level c1 2] [expr {[px MR4 G] - 0.3}] [expr {[px MR4 G] + 0.3}] 0.3
+hwire m2 [level c1 2] [px MT4 G] [px MR4 G]
 hwire m2 [level c1 3] [px PB0 G] [px PB1 G]
 set n3_x 34.5
 hwire m2 [level c1 3] [px M8 G] [px M9 G]
@@ -296,6 +307,8 @@ stub [px MB1 D] $bleed_top [level c2 3]
 stub [px MB1 S] $bleed_top [level c2 0]
 stub [px MB2 D] $bleed_top [level c2 4]
 stub [px MB2 S] $bleed_top [level c2 0]
+stub [px MR7 D] [expr {$n2 + 1.86}] [level c2 5]
+stub [px MR7 S] [expr {$n2 + 1.86}] [level c2 0]
 foreach {name drain} {M8 1 M9 2} {
     stub [contact $name 0] $wide_top [level c2 $drain]
     stub [contact $name 1] $wide_top [level c2 0]
@@ -324,8 +337,8 @@ foreach {index track} {1 1 2 2 3 5} {
 }
 
 set vdd_x 37.6
-hwire m2 [level c2 0] [px PD0 D] 43.6
-via 1 43.6 [level c2 0]
+hwire m2 [level c2 0] [px PD0 D] $tap_x
+via 1 $tap_x [level c2 0]
 hwire m2 [level c2 1] $bar(1) [px PA1 S]
 hwire m2 [level c2 1] [contact M8 0] $n3_x
 hwire m2 [level c2 2] $bar(2) [px MR2 D]
@@ -335,7 +348,7 @@ hwire m2 [level c2 3] [px PA0 D] [px MB1 D]
 hwire m2 [level c2 4] $trunk(1) [contact SW1 1]
 hwire m2 [level c2 4] [px PB0 D] [px MB2 D]
 hwire m2 [level c2 5] $bar(3) [px MH5 D]
-hwire m2 [level c2 5] [px MR2 S] $rsink_x
+hwire m2 [level c2 5] [px MR2 S] [px MR7 D]
 hwire m2 [level c2 6] $trunk(2) [contact SW2 1]
 hwire m2 [level c2 6] [px MH2 S] [px MH1 D]
 hwire m2 [level c2 7] $trunk(3) [contact SW3 1]
