@@ -1,12 +1,13 @@
 Comparator core: trip points and decisions at trim codes 0, 8 and 15
 .include $ROOT/benches/bias.spice
 .include $ROOT/benches/settings.spice
+.include $ROOT/build/netlist/comparator_logic.spice
 .param code=8 vth=0.78 start=0.7 target=0.7
 
 * SUPPLIES AND BIASES
 vdd vdd 0 {vdd}
 vsupply_bias vdd_bias 0 {vdd}
-xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vdd_bias 0 bias
+xbias vbn vcasn vbp vcasp vbrst vdump vbl vfb vbifb vbsf vbcmp vbdac vbdly vbraise vdd_bias 0 bias
 xsettings trim0 trim1 trim2 trim3 range rsten mask vdd_bias 0 settings code={code} range=0 rsten=0 mask=0
 
 * INPUTS
@@ -24,9 +25,8 @@ rhold hold 0 2k
 chold hold 0 2f
 
 * CORE, LOGIC AND NEXT STAGE
-* VBRAISE is the bias file's global raise line.
 xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision vbcmp vbdac
-+ vbraise_line vdd 0 comparator
++ vbraise vdd 0 comparator
 xlogic decision trim0 trim1 trim2 trim3 mask hold range rsten hit trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
 + vdd 0 comparator_logic
 xhitload hit vdd 0 hitload

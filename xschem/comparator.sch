@@ -229,28 +229,6 @@ C {lab_pin.sym} 2830 400 0 0 {name=l221 sig_type=std_logic lab=VBDAC}
 C {lab_pin.sym} 2870 370 0 1 {name=l222 sig_type=std_logic lab=HSRC}
 C {lab_pin.sym} 2870 430 0 1 {name=l223 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2870 400 0 1 {name=l224 sig_type=std_logic lab=VDD}
-T {WIRE LOADS} 1300 550 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 670 0 1 {name=l251 sig_type=std_logic lab=SRC1}
-C {lab_pin.sym} 1300 730 0 1 {name=l252 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1400 670 0 1 {name=l253 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 1400 730 0 1 {name=l254 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1500 670 0 1 {name=l255 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1500 730 0 1 {name=l256 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 670 0 1 {name=l257 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1600 730 0 1 {name=l258 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 700 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1700 670 0 1 {name=l259 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1700 730 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 670 0 1 {name=l261 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1800 730 0 1 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1900 670 0 1 {name=l263 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1900 730 0 1 {name=l264 sig_type=std_logic lab=VSS}
 T {BOOST TAIL} 1500 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1350 0 0 {name=MT2 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 1350 0 0 {name=l1033 sig_type=std_logic lab=VBCMP}
@@ -272,12 +250,6 @@ C {lab_pin.sym} 2220 1170 0 1 {name=l1046 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2220 1230 0 1 {name=l1047 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2220 1200 0 1 {name=l1048 sig_type=std_logic lab=VSS}
 T {switch} 2260 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 1670 0 1 {name=l1055 sig_type=std_logic lab=TAILB}
-C {lab_pin.sym} 600 1730 0 1 {name=l1056 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 1700 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 700 1670 0 1 {name=l1057 sig_type=std_logic lab=RSINK}
-C {lab_pin.sym} 700 1730 0 1 {name=l1058 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MR3 l=6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1350 0 0 {name=l1101 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2520 1320 0 1 {name=l1102 sig_type=std_logic lab=RSRANGE}
@@ -289,10 +261,6 @@ C {lab_pin.sym} 2520 1170 0 1 {name=l1106 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2520 1230 0 1 {name=l1107 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 2520 1200 0 1 {name=l1108 sig_type=std_logic lab=VSS}
 T {range switch} 2560 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1700 0 0 {name=C16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 1670 0 1 {name=l1117 sig_type=std_logic lab=RSRANGE}
-C {lab_pin.sym} 800 1730 0 1 {name=l1118 sig_type=std_logic lab=VSS}
-T {RESET BOOST WIRE LOADS} 200 1550 0 0 0.4 0.4 {}
 T {switch, gate at logic levels from HOLDB} 2600 470 0 0 0.2 0.2 {}
 T {In range 1 a sink on SRC2 raises the trip point by R times its current while the reset runs, so the reset stops early by the charge that the CSA still delivers after RSTB rises.} 2100 1050 0 0 0.2 0.2 {}
 T {8u/1u in weak inversion, so N3 follows the boost step within a ns.} 700 -300 0 0 0.2 0.2 {}
