@@ -44,7 +44,7 @@ typical: netlist
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; a failed run is logged and the sweep goes on
 CROSSING_CORNERS := ss_high_cold ff_low_hot ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
-CROSSING_BENCHES := gain loop noise recovery startup power
+CROSSING_BENCHES := csa_core comparator_core gain loop noise recovery startup power
 crossings: netlist
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
