@@ -224,3 +224,89 @@ shared TopMetal1 bar with its top-plate drops beyond the bottom plate, the
 cascode drains sit under the C1 drop, and the range switches between the
 drops. The extracted channel gives 29.1 uV/e- at tt and 26.9 uV/e- at
 ss_hot, and the core bench 26.2 uV/e- at ss_hot.
+
+HOLDB lifted over the supply
+----------------------------
+
+With the coupling capacitor gone, the hold switch's gate (HOLDB) was first
+driven by an inverter whose pull-down was 0.15/4 um. HOLD's edge coupled
+through the large gate of that device and lifted HOLDB to 1.41 V at tt
+(scratch run of the hits bench). The pull-down is now a short device in
+series with a long NMOS whose gate sits on VDD (MH6), which keeps the edge
+slow without the coupling.
+
+Start-up stopped with a minimum hold inverter
+---------------------------------------------
+
+With a minimum inverter on the hold gate the start-up bench stopped at
+0.84 us at ss_cold with a timestep too small on a bias replica node. The
+cause was not isolated. The slowed drive of the previous note runs through,
+and the channel rests after 6.98 us there.
+
+Delay node kicked over the supply
+---------------------------------
+
+The middle node of the delay's PMOS stack was kicked 0.32 V over VDD during
+start-up at ss_cold and 0.26 V over during the recovery bench at ff_cold. It
+is now one 0.5/1 um PMOS instead of the stack, and no node of the start-up,
+recovery and hits benches leaves the rails by more than 0.19 V at ss_cold,
+ff_cold and ff_hot (hand runs with every node saved).
+
+Operating point lost after gating HOLD
+--------------------------------------
+
+Once HOLD was gated by RSTEN, the threshold placement's DC sweep lost its
+operating point at ff_hot (vshift 0.066 V in the recovery bench), where the
+sweep crossed the delay's Schmitt fold and the steep chain from Y to the
+boost gate in one step. With RSTEN low the delay input and the boost chain
+are now held still (SLOW high, YB low), so only the decision inverters switch
+in a DC sweep.
+
+Trip raise followed the passives
+--------------------------------
+
+The range-1 raise was a 2 uA sink times the rppd, so it followed the
+resistor corner. With ff transistors and wcs passives (ff_wcs_cold of the
+crossings) a 10 ke- hit landed 1.3 to 1.5 ke- over its baseline, fired
+again, and the comparator was low only after 91 ns with a residual of
+1460 e-. The raise is now a current of 0.4 V over a matched 1120 um rppd in
+the bench bias, mirrored into three sink units, so it is R times V/R, about
+12.5 mV at the pair's sources at every corner. That hit then lands at
++271 e- at ff_wcs_cold. The old raise was also about 1.3 times larger at the
+input than its comment said, because of the pair's body effect.
+
+Small hits landed low at ss_hot
+-------------------------------
+
+Once the raise was cut to its new value, the small hits of the hits bench
+landed 1.0 to 1.6 ke- under their baselines at ss_hot. The second stage's
+mirror (4u/2u) needed about 3 ns to follow the tail boost when the reset
+started, which held X up. The mirror is now 8u/1u.
+
+Range 2 landed high at ff
+-------------------------
+
+With the faster mirror the boosted tail moves the trip point by 9 to 18 mV,
+and range 2 reads that as twice the electrons, so the 20 ke- range-2 hit
+landed 1188 e- over its baseline at ff_hot (hits bench, one miss at ff_cold
+and one at ff_hot). Range 2 now gets no tail boost and one raise unit of its
+own. Without that unit it landed 1065 e- low at ss_hot.
+
+Boost attempts of the repaired comparator
+-----------------------------------------
+
+Two more attempts on the 1.5 ke- hit at ss_hot did not help and were
+dropped: switching the boost at its source, and widening the park device
+M12.
+
+Comparator layout
+-----------------
+
+The drawn comparator met several layout faults on the way, each found by the
+DRC or LVS of a scratch configuration. The generated contacts' metal lies a
+few nm off the 5 nm grid, so stubs as wide as a contact left M1.b notches,
+and the stubs are now 0.2 um wide. The rppd heads' M2 pads were under the
+least M2 area. Magic writes rppd without EXTBlock and its body as PolyRes
+with no GatPoly, so covering only the heads left sign-off with no resistor;
+the fix-up script grows the body and heads by 0.18 um, as the kit's own
+output rule does.
