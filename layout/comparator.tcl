@@ -149,16 +149,13 @@ device MB1 sg13_lv_nmos 25.8 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device MB2 sg13_lv_nmos 29.0 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device M8 sg13_lv_nmos 32.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
 device M9 sg13_lv_nmos 36.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
-device MR7 sg13_lv_nmos 42.0 [line $n2 2] w 2 l 6 nf 1 topc 0 botc 1
+device MR7 sg13_lv_nmos 42.0 [line $n2 1] w 1 l 6 nf 1 topc 0 botc 1
 
 # TAIL ROW
 device M3 sg13_lv_nmos 14.0 [line $n1 3] w 3 l 2 nf 4 topc 1 botc 0 conn_gates 1
-device MT2 sg13_lv_nmos 25.0 [line $n1 6] w 6 l 2 nf 4 topc 1 botc 0 conn_gates 1
-device MT3 sg13_lv_nmos 31.6 [line $n1 2] w 2 l 0.13 nf 1 topc 1 botc 0
-device MT4 sg13_lv_nmos 32.9 [line $n1 4] w 4 l 0.13 nf 1 topc 1 botc 0
 device MR4 sg13_lv_nmos 34.2 [line $n1 1] w 1 l 0.13 nf 1 topc 1 botc 0
 
-# Raise sinks in 2u/6u units like their bias replica: two in MR3, one in MR7.
+# Raise sinks in 2u/6u units like their bias replica: two in MR3, half a unit in MR7.
 device MR3 sg13_lv_nmos 42.12 [line $n1 2] w 2 l 6 nf 2 topc 1 botc 0 conn_gates 1
 
 # PMOS ROW
@@ -238,17 +235,13 @@ for {set row 0} {$row < 5} {incr row} {
 box {*}$ring
 sg13g2::nwell_draw
 
-# CHANNEL C0: TAIL AND TAILB
+# CHANNEL C0: TAIL AND THE RAISE SINKS
 foreach index {0 2 4} {
     stub [contact M3 $index] $n1 [level c0 0]
-    stub [contact MT2 $index] $n1 [level c0 1]
 }
 foreach index {1 3} {
     vwire m1 [contact M3 $index] 0.3 $n1 0.26
-    vwire m1 [contact MT2 $index] 0.3 $n1 0.26
 }
-stub [px MT3 D] $n1 [level c0 0]
-stub [px MT4 S] $n1 [level c0 1]
 stub [px MR4 D] $n1 [level c0 1]
 stub [px MR4 S] $n1 [level c0 0]
 stub [contact MR3 0] $n1 [level c0 0]
@@ -256,20 +249,15 @@ stub [contact MR3 2] $n1 [level c0 0]
 vwire m1 [contact MR3 1] 0.3 $n1 0.26
 set tail_x 8.6
 set rsink_x 35.1
-hwire m2 [level c0 0] $tail_x [px MT3 D]
-hwire m2 [level c0 1] [contact MT2 0] [px MT4 S]
+hwire m2 [level c0 0] $tail_x [contact M3 4]
 hwire m2 [level c0 0] [px MR4 S] [contact MR3 2]
 hwire m2 [level c0 1] [px MR4 D] $rsink_x
 
-# TAILM between the boost switch and its range switch
-vwire m1 [px MT3 S] $n1 3.5
-vwire m1 [px MT4 D] $n1 3.5
-hwire m1 3.5 [px MT3 S] [px MT4 D]
 riser $tail_x [level c0 0] [level c2 5]
 riser $rsink_x [level c0 1] [level c2 5]
 
 # CHANNEL C1: GATES OF THE NMOS ROWS
-foreach {name track} {M3 0 MT2 0 MT3 1 MT4 2 MR4 2 MR3 0} {
+foreach {name track} {M3 0 MR4 2 MR3 0} {
     stub [px $name G] [py $name G] [level c1 $track]
 }
 foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR7 0} {
@@ -277,10 +265,13 @@ foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR7 0}
 }
 hwire m2 [level c1 0] [px M3 G] [px MB2 G]
 hwire m2 [level c1 0] [px MR3 G] [px MR7 G]
-hwire m2 [level c1 1] [px MR2 G] [px MT3 G]
 hwire m2 [level c1 2] [px PA0 G] [px PA1 G]
-hwire m2 [level c1 2] [px MT4 G] [px MR4 G]
 hwire m2 [level c1 3] [px PB0 G] [px PB1 G]
+
+# lone gate landings get enough M2 for its area
+foreach {name track} {MR2 1 MR4 2} {
+    hwire m2 [level c1 $track] [expr {[px $name G] - 0.3}] [expr {[px $name G] + 0.3}] 0.3
+}
 set n3_x 34.5
 hwire m2 [level c1 3] [px M8 G] [px M9 G]
 riser $n3_x [level c1 3] [level c2 1]
@@ -307,8 +298,8 @@ stub [px MB1 D] $bleed_top [level c2 3]
 stub [px MB1 S] $bleed_top [level c2 0]
 stub [px MB2 D] $bleed_top [level c2 4]
 stub [px MB2 S] $bleed_top [level c2 0]
-stub [px MR7 D] [expr {$n2 + 1.86}] [level c2 5]
-stub [px MR7 S] [expr {$n2 + 1.86}] [level c2 0]
+stub [px MR7 D] $short_top [level c2 5]
+stub [px MR7 S] $short_top [level c2 0]
 foreach {name drain} {M8 1 M9 2} {
     stub [contact $name 0] $wide_top [level c2 $drain]
     stub [contact $name 1] $wide_top [level c2 0]
@@ -395,7 +386,7 @@ for {set index 0} {$index < 4} {incr index} {
     pin TRIMB$index m2 [px SW$index G0] [level c3 0]
 }
 pin HOLDB m2 [px MH2 G] [level c3 1]
-pin BOOST m2 [px MR2 G] [level c1 1]
+pin RAISE m2 [px MR2 G] [level c1 1]
 pin RANGEB m2 [px MR4 G] [level c1 2]
 pin X m2 [contact M9 0] [level c2 2]
 pin VBCMP m2 [px M3 G] [level c1 0]

@@ -8,9 +8,9 @@
 xcsa ELEC ELEC csa_out RANGE rstb VBN VCASN VBP VCASP VBRST VDUMP VBL VDD VSS csa
 xelbias ELEC csa_out VFB VBIFB VDD VSS elbias
 xfollower csa_out follower_out VBSF VDD VSS follower
-xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision
+xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb raise rangeb decision
 + VBCMP VBDAC VBRAISE VDD VSS comparator
-xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE RSTEN HIT trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
+xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE RSTEN HIT trip trimb0 trimb1 trimb2 trimb3 holdb raise rangeb
 + VDD VSS comparator_logic
 xresetdelay trip RSTEN rstb hold VBDLY VDD VSS resetdelay
 
@@ -34,6 +34,6 @@ xwire_trimb1 trimb1 VSS cparasitic c=1f
 xwire_trimb2 trimb2 VSS cparasitic c=1f
 xwire_trimb3 trimb3 VSS cparasitic c=1f
 xwire_holdb holdb VSS cparasitic c=1f
-xwire_boost boost VSS cparasitic c=1f
+xwire_raise raise VSS cparasitic c=1f
 xwire_rangeb rangeb VSS cparasitic c=1f
 .ends channel

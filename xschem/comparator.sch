@@ -15,7 +15,7 @@ C {ipin.sym} 40 -390 0 0 {name=p8 lab=TRIMB1}
 C {ipin.sym} 40 -360 0 0 {name=p9 lab=TRIMB2}
 C {ipin.sym} 40 -330 0 0 {name=p10 lab=TRIMB3}
 C {ipin.sym} 40 -300 0 0 {name=p11 lab=HOLDB}
-C {ipin.sym} 40 -270 0 0 {name=p12 lab=BOOST}
+C {ipin.sym} 40 -270 0 0 {name=p12 lab=RAISE}
 C {ipin.sym} 40 -240 0 0 {name=p13 lab=RANGEB}
 C {opin.sym} 40 -210 0 0 {name=p14 lab=X}
 C {ipin.sym} 40 -180 0 0 {name=p15 lab=VBCMP}
@@ -229,23 +229,9 @@ C {lab_pin.sym} 2830 400 0 0 {name=l221 sig_type=std_logic lab=VBDAC}
 C {lab_pin.sym} 2870 370 0 1 {name=l222 sig_type=std_logic lab=HSRC}
 C {lab_pin.sym} 2870 430 0 1 {name=l223 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2870 400 0 1 {name=l224 sig_type=std_logic lab=VDD}
-T {BOOST TAIL} 1500 1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1350 0 0 {name=MT2 l=2u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1350 0 0 {name=l1033 sig_type=std_logic lab=VBCMP}
-C {lab_pin.sym} 1620 1320 0 1 {name=l1034 sig_type=std_logic lab=TAILB}
-C {lab_pin.sym} 1620 1380 0 1 {name=l1035 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1350 0 1 {name=l1036 sig_type=std_logic lab=VSS}
-T {2 x XM3, 12 uA more while the reset runs} 1660 1400 0 0 0.2 0.2 {}
-T {The pair poles and X move about three times faster.} 1500 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MT3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 1200 0 0 {name=l1037 sig_type=std_logic lab=BOOST}
-C {lab_pin.sym} 1620 1170 0 1 {name=l1038 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1620 1230 0 1 {name=l1039 sig_type=std_logic lab=TAILM}
-C {lab_pin.sym} 1620 1200 0 1 {name=l1040 sig_type=std_logic lab=VSS}
-T {switch, 2u for little drop at 12 uA} 1660 1250 0 0 0.2 0.2 {}
 T {TRIP POINT RAISE} 2100 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1200 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 1200 0 0 {name=l1045 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 2180 1200 0 0 {name=l1045 sig_type=std_logic lab=RAISE}
 C {lab_pin.sym} 2220 1170 0 1 {name=l1046 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2220 1230 0 1 {name=l1047 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2220 1200 0 1 {name=l1048 sig_type=std_logic lab=VSS}
@@ -262,25 +248,16 @@ C {lab_pin.sym} 2520 1230 0 1 {name=l1107 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 2520 1200 0 1 {name=l1108 sig_type=std_logic lab=VSS}
 T {range switch} 2560 1250 0 0 0.2 0.2 {}
 T {switch, gate at logic levels from HOLDB} 2600 470 0 0 0.2 0.2 {}
-T {In range 1 a sink on SRC2 raises the trip point by R times its current while the reset runs, so the reset stops early by the charge that the CSA still delivers after RSTB rises.} 2100 1050 0 0 0.2 0.2 {}
-T {8u/1u in weak inversion, so N3 follows the boost step within a ns.} 700 -300 0 0 0.2 0.2 {}
-T {A long mirror here holds X up for several ns at ss as the boost starts, and small hits then land low.} 700 -280 0 0 0.2 0.2 {}
-T {The boosted tail moves the trip point up by a further 10 mV (ss) to 18 mV (ff), because the second stage's mirror offset grows with its current.} 2100 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MT4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 1200 0 0 {name=l5000 sig_type=std_logic lab=RANGEB}
-C {lab_pin.sym} 1820 1170 0 1 {name=l5001 sig_type=std_logic lab=TAILM}
-C {lab_pin.sym} 1820 1230 0 1 {name=l5002 sig_type=std_logic lab=TAILB}
-C {lab_pin.sym} 1820 1200 0 1 {name=l5003 sig_type=std_logic lab=VSS}
-T {range switch, 4u so the boost loses little in range 1} 1860 1250 0 0 0.2 0.2 {}
-T {Range 2 gets no boost, because the boost moves the trip point (see the raise) and range 2 reads that as twice the electrons.} 1500 1070 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MR7 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MR7 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 1350 0 0 {name=l5004 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2320 1320 0 1 {name=l5005 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2320 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
-T {range-2 sink, one unit} 2240 1420 0 0 0.2 0.2 {}
-T {VBRAISE mirrors a reference voltage over a matched rppd, so the sinks add a fixed 12.5 mV (range 1) or 4.2 mV (range 2) at the sources at every corner.} 2100 1070 0 0 0.2 0.2 {}
-T {Range 1 is sized for the fastest CSA lag (ff, 1.32 V, -20 C, wcs passives), where a larger raise lands the 10 ke- hit over its threshold.} 2100 1090 0 0 0.2 0.2 {}
-T {Units of 2u/6u, three in the bench replica. MR3 and MR7 together are 6u wide, so their drain charge on RSINK} 2560 1400 0 0 0.2 0.2 {}
-T {pulls SRC2 down as BOOST closes, and small hits fall sooner (about 250 e- higher at ss_hot than with 2u wide).} 2560 1420 0 0 0.2 0.2 {}
-T {range-1 sink, two units} 2560 1440 0 0 0.2 0.2 {}
+T {8u/1u in weak inversion, so N3 settles within a ns after a hit.} 700 -300 0 0 0.2 0.2 {}
+T {While the reset runs a sink on SRC2 raises the trip point by R times its current, so the reset stops early by the charge that flows} 2100 1050 0 0 0.2 0.2 {}
+T {after the crossing: the comparator's own lag on the ramp and what the CSA still delivers after RSTB rises.} 2100 1070 0 0 0.2 0.2 {}
+T {VBRAISE mirrors a reference voltage over a matched rppd, so the raise is a fixed voltage at every corner.} 2100 1090 0 0 0.2 0.2 {}
+T {The tail is not boosted. A boost moved the trip point by 9 mV (ss) to 28 mV (ff, wcs passives), because the second stage's} 2100 1110 0 0 0.2 0.2 {}
+T {mirror offset grows with its current, and that spread alone moved the 10 ke- landing by 0.7 ke- between the corners.} 2100 1130 0 0 0.2 0.2 {}
+T {range-1 sink, two units of 2u/6u} 2560 1440 0 0 0.2 0.2 {}
+T {range-2 sink, half a unit, so range 2 gets a fifth of the range-1 raise} 2240 1420 0 0 0.2 0.2 {}

@@ -20,7 +20,7 @@ C {opin.sym} 40 -240 0 0 {name=p13 lab=TRIMB1}
 C {opin.sym} 40 -210 0 0 {name=p14 lab=TRIMB2}
 C {opin.sym} 40 -180 0 0 {name=p15 lab=TRIMB3}
 C {opin.sym} 40 -150 0 0 {name=p16 lab=HOLDB}
-C {opin.sym} 40 -120 0 0 {name=p17 lab=BOOST}
+C {opin.sym} 40 -120 0 0 {name=p17 lab=RAISE}
 C {opin.sym} 40 -90 0 0 {name=p18 lab=RANGEB}
 C {iopin.sym} 40 -60 0 0 {name=p19 lab=VDD}
 C {iopin.sym} 40 -30 0 0 {name=p20 lab=VSS}
@@ -127,9 +127,9 @@ C {lab_pin.sym} 1280 800 0 0 {name=l229 sig_type=std_logic lab=HOLD}
 C {lab_pin.sym} 1320 770 0 1 {name=l230 sig_type=std_logic lab=HOLDB}
 C {lab_pin.sym} 1320 830 0 1 {name=l231 sig_type=std_logic lab=HOLDS}
 C {lab_pin.sym} 1320 800 0 1 {name=l232 sig_type=std_logic lab=VSS}
-T {RESET BOOST} 200 1000 0 0 0.4 0.4 {}
-T {BOOST = TRIP and EN and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
-T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse BOOST.} 200 1070 0 0 0.2 0.2 {}
+T {RAISE ENABLE} 200 1000 0 0 0.4 0.4 {}
+T {RAISE = TRIP and EN and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
+T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse RAISE.} 200 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MD1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 320 1170 0 1 {name=l1002 sig_type=std_logic lab=VDD}
@@ -155,24 +155,24 @@ T {slow rise of YD} 560 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1150 0 0 {name=l1017 sig_type=std_logic lab=YD}
 C {lab_pin.sym} 820 1120 0 1 {name=l1018 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 1180 0 1 {name=l1019 sig_type=std_logic lab=BOOSTP}
+C {lab_pin.sym} 820 1180 0 1 {name=l1019 sig_type=std_logic lab=RAISEP}
 C {lab_pin.sym} 820 1150 0 1 {name=l1020 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1250 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 1250 0 0 {name=l1021 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 820 1220 0 1 {name=l1022 sig_type=std_logic lab=BOOSTP}
-C {lab_pin.sym} 820 1280 0 1 {name=l1023 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 820 1220 0 1 {name=l1022 sig_type=std_logic lab=RAISEP}
+C {lab_pin.sym} 820 1280 0 1 {name=l1023 sig_type=std_logic lab=RAISE}
 C {lab_pin.sym} 820 1250 0 1 {name=l1024 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1400 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 1400 0 0 {name=l1025 sig_type=std_logic lab=YD}
-C {lab_pin.sym} 820 1370 0 1 {name=l1026 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 820 1370 0 1 {name=l1026 sig_type=std_logic lab=RAISE}
 C {lab_pin.sym} 820 1430 0 1 {name=l1027 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1400 0 1 {name=l1028 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=MN4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1400 0 0 {name=l1029 sig_type=std_logic lab=HOLD}
-C {lab_pin.sym} 1020 1370 0 1 {name=l1030 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 1020 1370 0 1 {name=l1030 sig_type=std_logic lab=RAISE}
 C {lab_pin.sym} 1020 1430 0 1 {name=l1031 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1400 0 1 {name=l1032 sig_type=std_logic lab=VSS}
-T {strong pull-down keeps BOOST low for mid-rail inputs in DC} 860 1450 0 0 0.2 0.2 {}
+T {strong pull-down keeps RAISE low for mid-rail inputs in DC} 860 1450 0 0 0.2 0.2 {}
 T {RANGE INVERTER} 1500 1000 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1200 0 0 {name=MR5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=l1109 sig_type=std_logic lab=RANGE}
@@ -196,7 +196,7 @@ C {sg13g2_pr/cap_cpara.sym} 400 1700 0 0 {name=C12 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 400 1670 0 1 {name=l1051 sig_type=std_logic lab=YD}
 C {lab_pin.sym} 400 1730 0 1 {name=l1052 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 500 1700 0 0 {name=C13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 500 1670 0 1 {name=l1053 sig_type=std_logic lab=BOOST}
+C {lab_pin.sym} 500 1670 0 1 {name=l1053 sig_type=std_logic lab=RAISE}
 C {lab_pin.sym} 500 1730 0 1 {name=l1054 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 900 1700 0 0 {name=C17 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 900 1670 0 1 {name=l1119 sig_type=std_logic lab=RANGEB}
@@ -238,6 +238,6 @@ C {lab_pin.sym} 80 1350 0 0 {name=l5004 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 120 1320 0 1 {name=l5005 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 120 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
-T {ENB holds YB low and so BOOST low while RSTEN is low. HOLD no longer follows TRIP then,} 200 1090 0 0 0.2 0.2 {}
+T {ENB holds YB low and so RAISE low while RSTEN is low. HOLD no longer follows TRIP then,} 200 1090 0 0 0.2 0.2 {}
 T {and the fast Y to YD chain stays still in every DC sweep across the trip point.} 200 1110 0 0 0.2 0.2 {}
 T {ENB gate, minimum size} 20 1420 0 0 0.2 0.2 {}
