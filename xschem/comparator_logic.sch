@@ -25,14 +25,15 @@ C {opin.sym} 40 -90 0 0 {name=p18 lab=RANGEB}
 C {iopin.sym} 40 -60 0 0 {name=p19 lab=VDD}
 C {iopin.sym} 40 -30 0 0 {name=p20 lab=VSS}
 T {DECISION} 1200 -760 0 0 0.4 0.4 {}
-T {small inverter, so the high-impedance X stays lightly loaded} 1100 -680 0 0 0.2 0.2 {}
+T {twice the old minimum pair: at 1.08 V and ss it sits near both thresholds at its switching point, and a} 1100 -680 0 0 0.2 0.2 {}
+T {smaller one took up to 3.8 ns to bring Y up on the reset ramp} 1100 -660 0 0 0.2 0.2 {}
 T {M12 parks X one VGS above Y after a decision, so X has little to swing on the way back.} 1100 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -600 0 0 {name=l49 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -630 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -570 0 1 {name=l51 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1320 -600 0 1 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -400 0 0 {name=M11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -400 0 0 {name=l53 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -430 0 1 {name=l54 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1320 -370 0 1 {name=l55 sig_type=std_logic lab=VSS}
@@ -43,13 +44,14 @@ C {lab_pin.sym} 1320 -280 0 1 {name=l58 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=PARK}
 C {lab_pin.sym} 1320 -250 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {OUTPUTS} 1500 -760 0 0 0.4 0.4 {}
-T {TRIP unmasked, OUT = NOR(Y, MASK)} 1500 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {TRIP unmasked, OUT = NOR(YCOPY, MASK)} 1500 -700 0 0 0.2 0.2 {}
+T {Y drives only the TRIP inverter and the park, so it rises fast. HIT and the raise delay take YCOPY, one stage later.} 1500 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1480 -600 0 0 {name=l65 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1520 -630 0 1 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -570 0 1 {name=l67 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 1520 -600 0 1 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -400 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 -400 0 0 {name=l69 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1520 -430 0 1 {name=l70 sig_type=std_logic lab=TRIP}
 C {lab_pin.sym} 1520 -370 0 1 {name=l71 sig_type=std_logic lab=VSS}
@@ -60,12 +62,12 @@ C {lab_pin.sym} 1720 -680 0 1 {name=l74 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 -620 0 1 {name=l75 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1720 -650 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -550 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1680 -550 0 0 {name=l77 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1680 -550 0 0 {name=l77 sig_type=std_logic lab=YCOPY}
 C {lab_pin.sym} 1720 -580 0 1 {name=l78 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1720 -520 0 1 {name=l79 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1720 -550 0 1 {name=l80 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -400 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -400 0 0 {name=l81 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1680 -400 0 0 {name=l81 sig_type=std_logic lab=YCOPY}
 C {lab_pin.sym} 1720 -430 0 1 {name=l82 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1720 -370 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -400 0 1 {name=l84 sig_type=std_logic lab=VSS}
@@ -129,14 +131,14 @@ C {lab_pin.sym} 1320 830 0 1 {name=l231 sig_type=std_logic lab=HOLDS}
 C {lab_pin.sym} 1320 800 0 1 {name=l232 sig_type=std_logic lab=VSS}
 T {RAISE ENABLE} 200 1000 0 0 0.4 0.4 {}
 T {RAISE = TRIP and EN and not HOLD, which is the time RSTB is low.} 200 1050 0 0 0.2 0.2 {}
-T {Y reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse RAISE.} 200 1070 0 0 0.2 0.2 {}
+T {YCOPY reaches the NOR late through YD, so the short gap before HOLD follows TRIP cannot pulse RAISE.} 200 1070 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 1200 0 0 {name=MD1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 280 1200 0 0 {name=l1001 sig_type=std_logic lab=YCOPY}
 C {lab_pin.sym} 320 1170 0 1 {name=l1002 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 1230 0 1 {name=l1003 sig_type=std_logic lab=YBP}
 C {lab_pin.sym} 320 1200 0 1 {name=l1004 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1350 0 0 {name=MD2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1350 0 0 {name=l1005 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 280 1350 0 0 {name=l1005 sig_type=std_logic lab=YCOPY}
 C {lab_pin.sym} 320 1320 0 1 {name=l1006 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 320 1380 0 1 {name=l1007 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 1350 0 1 {name=l1008 sig_type=std_logic lab=VSS}
@@ -239,5 +241,20 @@ C {lab_pin.sym} 120 1320 0 1 {name=l5005 sig_type=std_logic lab=YB}
 C {lab_pin.sym} 120 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
 T {ENB holds YB low and so RAISE low while RSTEN is low. HOLD no longer follows TRIP then,} 200 1090 0 0 0.2 0.2 {}
-T {and the fast Y to YD chain stays still in every DC sweep across the trip point.} 200 1110 0 0 0.2 0.2 {}
+T {and the fast YCOPY to YD chain stays still in every DC sweep across the trip point.} 200 1110 0 0 0.2 0.2 {}
 T {ENB gate, minimum size} 20 1420 0 0 0.2 0.2 {}
+T {YCOPY} 2200 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -600 0 0 {name=MY1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2280 -600 0 0 {name=l5100 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 2320 -630 0 1 {name=l5101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 -570 0 1 {name=l5102 sig_type=std_logic lab=YCOPY}
+C {lab_pin.sym} 2320 -600 0 1 {name=l5103 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -400 0 0 {name=MY2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2280 -400 0 0 {name=l5104 sig_type=std_logic lab=TRIP}
+C {lab_pin.sym} 2320 -430 0 1 {name=l5105 sig_type=std_logic lab=YCOPY}
+C {lab_pin.sym} 2320 -370 0 1 {name=l5106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 -400 0 1 {name=l5107 sig_type=std_logic lab=VSS}
+T {minimum size, off the critical path} 2360 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 1670 0 1 {name=l5108 sig_type=std_logic lab=YCOPY}
+C {lab_pin.sym} 600 1730 0 1 {name=l5109 sig_type=std_logic lab=VSS}
