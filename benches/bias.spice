@@ -89,15 +89,15 @@ Cbdly VBDLY VSS 300f
 
 * TRIP RAISE
 * A periphery generator forces 0.4 V over an rppd of the degeneration's width
-* and 32 times its length (1120 um), and mirrors that current into a replica of
-* three pixel sink units (2u/6u each). The range-1 sinks (three units) then
-* carry 0.4 V / 32R, about 0.7 uA, and raise the trip point by R times that,
-* 12.5 mV, at every corner. Range 2 uses one unit.
+* and 8 times its length (280 um), and mirrors that current into a replica of
+* the range-1 sinks (5u/6u). Those sinks then carry 0.4 V / 8R, about 2.8 uA
+* at tt, and raise the trip point by R times that, 50 mV, at every corner.
+* The range-2 sink is a fifth of them.
 Braise raise_top VSS v={0.4*min(1, 1.1*v(VDD, VSS)/vdd)}
-XRraise raise_top raise_sense VSS rppd w=0.5e-6 l=1120e-6 m=1 b=0
+XRraise raise_top raise_sense VSS rppd w=0.5e-6 l=280e-6 m=1 b=0
 Vraise_sense raise_sense VSS 0
 Fraise VDD vbraise_r Vraise_sense 1
-XMBRAISE vbraise_r vbraise_r VSS VSS sg13_lv_nmos w=6u l=6u ng=1 m=1
+XMBRAISE vbraise_r vbraise_r VSS VSS sg13_lv_nmos w=5u l=6u ng=1 m=1
 Rbraise vbraise_r VBRAISE 5k
 Cbraise VBRAISE VSS 300f
 .ends bias
