@@ -253,9 +253,9 @@ C {lab_pin.sym} 2280 1350 0 0 {name=l5004 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2320 1320 0 1 {name=l5005 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2320 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
-T {8u/1u in weak inversion, so N3 settles within a ns after a hit.} 700 -300 0 0 0.2 0.2 {}
+T {8u/1u in weak inversion, long for matching with M9} 700 -300 0 0 0.2 0.2 {}
 T {While the reset runs a sink on SRC2 raises the trip point by R times its current, so the reset stops early by the charge that flows} 2100 1050 0 0 0.2 0.2 {}
-T {after the crossing: the comparator's own lag on the ramp and what the CSA still delivers after RSTB rises.} 2100 1070 0 0 0.2 0.2 {}
+T {after the crossing, which is the comparator's own lag on the ramp and what the CSA still delivers after RSTB rises.} 2100 1070 0 0 0.2 0.2 {}
 T {VBRAISE mirrors a reference voltage over a matched rppd, so the raise is a fixed voltage at every corner.} 2100 1090 0 0 0.2 0.2 {}
 T {The tail is not boosted. A boost moved the trip point by 9 mV (ss) to 28 mV (ff, wcs passives), because the second stage's} 2100 1110 0 0 0.2 0.2 {}
 T {mirror offset grows with its current, and that spread alone moved the 10 ke- landing by 0.7 ke- between the corners.} 2100 1130 0 0 0.2 0.2 {}

@@ -25,8 +25,8 @@ C {opin.sym} 40 -90 0 0 {name=p18 lab=RANGEB}
 C {iopin.sym} 40 -60 0 0 {name=p19 lab=VDD}
 C {iopin.sym} 40 -30 0 0 {name=p20 lab=VSS}
 T {DECISION} 1200 -760 0 0 0.4 0.4 {}
-T {twice the old minimum pair: at 1.08 V and ss it sits near both thresholds at its switching point, and a} 1100 -680 0 0 0.2 0.2 {}
-T {smaller one took up to 3.8 ns to bring Y up on the reset ramp} 1100 -660 0 0 0.2 0.2 {}
+T {0.6u/1.2u: at ss and 1.08 V both devices sit near threshold at the switching point,} 1100 -680 0 0 0.2 0.2 {}
+T {and a 0.3u/0.6u pair took up to 3.8 ns to bring Y up on the reset ramp} 1100 -660 0 0 0.2 0.2 {}
 T {M12 parks X one VGS above Y after a decision, so X has little to swing on the way back.} 1100 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -600 0 0 {name=l49 sig_type=std_logic lab=X}
@@ -44,6 +44,7 @@ C {lab_pin.sym} 1320 -280 0 1 {name=l58 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -220 0 1 {name=l59 sig_type=std_logic lab=PARK}
 C {lab_pin.sym} 1320 -250 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {OUTPUTS} 1500 -760 0 0 0.4 0.4 {}
+T {TRIP inverter, 1u/0.6u for the delay input and the RSTB pull-up gate} 1540 -350 0 0 0.2 0.2 {}
 T {TRIP unmasked, OUT = NOR(YCOPY, MASK)} 1500 -700 0 0 0.2 0.2 {}
 T {Y drives only the TRIP inverter and the park, so it rises fast. HIT and the raise delay take YCOPY, one stage later.} 1500 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -600 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
