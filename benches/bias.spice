@@ -88,12 +88,12 @@ Rbdly vbdly_ref VBDLY 5k
 Cbdly VBDLY VSS 300f
 
 * TRIP RAISE
-* A periphery generator forces 0.4 V over an rppd of the degeneration's width
+* A periphery generator forces 0.44 V over an rppd of the degeneration's width
 * and 8 times its length (280 um), and mirrors that current into a replica of
-* the range-1 sinks (5u/6u). Those sinks then carry 0.4 V / 8R, about 2.8 uA
-* at tt, and raise the trip point by R times that, 50 mV, at every corner.
-* The range-2 sink is a fifth of them.
-Braise raise_top VSS v={0.4*min(1, 1.1*v(VDD, VSS)/vdd)}
+* the range-1 sinks (5u/6u). Those sinks then carry 0.44 V / 8R, about 3.1 uA
+* at tt, and raise the trip point by R times that, 55 mV, at every corner.
+* The range-2 sink is two fifths of them.
+Braise raise_top VSS v={0.44*min(1, 1.1*v(VDD, VSS)/vdd)}
 XRraise raise_top raise_sense VSS rppd w=0.5e-6 l=280e-6 m=1 b=0
 Vraise_sense raise_sense VSS 0
 Fraise VDD vbraise_r Vraise_sense 1

@@ -149,14 +149,15 @@ device MB1 sg13_lv_nmos 25.8 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device MB2 sg13_lv_nmos 29.0 [line $n2 0.5] w 0.5 l 2 nf 1 topc 0 botc 1
 device M8 sg13_lv_nmos 32.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
 device M9 sg13_lv_nmos 36.6 [line $n2 4] w 4 l 1 nf 2 topc 0 botc 1 conn_gates 1
-device MR7 sg13_lv_nmos 42.0 [line $n2 1] w 1 l 6 nf 1 topc 0 botc 1
+device MR7 sg13_lv_nmos 42.0 [line $n2 2] w 2 l 6 nf 1 topc 0 botc 1
 
 # TAIL ROW
 device M3 sg13_lv_nmos 14.0 [line $n1 3] w 3 l 2 nf 4 topc 1 botc 0 conn_gates 1
 device MR4 sg13_lv_nmos 34.2 [line $n1 1] w 1 l 0.13 nf 1 topc 1 botc 0
 
-# Raise sinks in 2u/6u units like their bias replica: two in MR3, half a unit in MR7.
-device MR3 sg13_lv_nmos 42.12 [line $n1 2] w 2 l 6 nf 2 topc 1 botc 0 conn_gates 1
+# Raise sinks of 6 um length like their 5u/6u bias replica: MR3 3 um and
+# MR7 2 um, so range 1 (both) takes the replica's current, range 2 two fifths.
+device MR3 sg13_lv_nmos 42.12 [line $n1 1.5] w 1.5 l 6 nf 2 topc 1 botc 0 conn_gates 1
 
 # PMOS ROW
 # Each switch pair shares its DAC node: left finger to SRC1, right to SRC2.
@@ -298,8 +299,8 @@ stub [px MB1 D] $bleed_top [level c2 3]
 stub [px MB1 S] $bleed_top [level c2 0]
 stub [px MB2 D] $bleed_top [level c2 4]
 stub [px MB2 S] $bleed_top [level c2 0]
-stub [px MR7 D] $short_top [level c2 5]
-stub [px MR7 S] $short_top [level c2 0]
+stub [px MR7 D] $pair_top [level c2 5]
+stub [px MR7 S] $pair_top [level c2 0]
 foreach {name drain} {M8 1 M9 2} {
     stub [contact $name 0] $wide_top [level c2 $drain]
     stub [contact $name 1] $wide_top [level c2 0]
@@ -375,6 +376,37 @@ hwire m2 [level c3 4] [px MH5 G] $vbdac_x
 vwire m2 $vbdac_x [level c3 4] [expr {$yrow(4) + 0.72}]
 riser 22.1 [level c3 2] [level c2 3]
 riser 25.0 [level c3 3] [level c2 4]
+
+# RAISE ONSET FILTER
+# One 12.9 um MIM over the tail row and the pair. Its TopMetal1 plate is SRC2
+# and its Metal5 bottom plate is VSS, which screens the rows below from it.
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 12.9 l 12.9]
+load comparator
+box 0 0 0 0
+getcell $cap child 0 0 parent 25.0 8.0
+
+# SRC2 rises from its C2 track to a TopVia1 north of the bottom plate.
+set src2_x 20.0
+foreach n {2 3 4} {
+    via $n $src2_x [level c2 2]
+    rect m[expr {$n + 1}] [expr {$src2_x - 0.2}] [expr {[level c2 2] - 0.2}] \
+        [expr {$src2_x + 0.2}] [expr {[level c2 2] + 0.2}]
+}
+box [expr {$src2_x - 0.31}] [expr {[level c2 2] - 0.31}] [expr {$src2_x + 0.31}] [expr {[level c2 2] + 0.31}]
+units internal
+sg13g2::via5_draw
+units microns
+rect m5 [expr {$src2_x - 0.4}] [expr {[level c2 2] - 0.4}] [expr {$src2_x + 0.4}] [expr {[level c2 2] + 0.4}]
+rect m6 [expr {$src2_x - 0.82}] 12.0 [expr {$src2_x + 0.82}] [expr {[level c2 2] + 0.82}]
+
+# The bottom plate falls to the VSS track on the C2 channel.
+set cap_vss_x 30.0
+rect m5 [expr {$cap_vss_x - 0.5}] 14.5 [expr {$cap_vss_x + 0.5}] [expr {[level c2 0] + 0.3}]
+foreach n {2 3 4} {
+    via $n $cap_vss_x [level c2 0]
+}
+rect m3 [expr {$cap_vss_x - 0.2}] [expr {[level c2 0] - 0.2}] [expr {$cap_vss_x + 0.2}] [expr {[level c2 0] + 0.2}]
+rect m4 [expr {$cap_vss_x - 0.2}] [expr {[level c2 0] - 0.2}] [expr {$cap_vss_x + 0.2}] [expr {[level c2 0] + 0.2}]
 
 # PORTS
 pin INP m2 [px PA0 G] [level c1 2]

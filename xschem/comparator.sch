@@ -236,7 +236,7 @@ C {lab_pin.sym} 2220 1170 0 1 {name=l1046 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2220 1230 0 1 {name=l1047 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2220 1200 0 1 {name=l1048 sig_type=std_logic lab=VSS}
 T {switch} 2260 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MR3 l=6u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MR3 l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1350 0 0 {name=l1101 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2520 1320 0 1 {name=l1102 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 2520 1380 0 1 {name=l1103 sig_type=std_logic lab=VSS}
@@ -248,7 +248,7 @@ C {lab_pin.sym} 2520 1230 0 1 {name=l1107 sig_type=std_logic lab=RSRANGE}
 C {lab_pin.sym} 2520 1200 0 1 {name=l1108 sig_type=std_logic lab=VSS}
 T {range switch} 2560 1250 0 0 0.2 0.2 {}
 T {switch, gate at logic levels from HOLDB} 2600 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MR7 l=6u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1350 0 0 {name=MR7 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 1350 0 0 {name=l5004 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2320 1320 0 1 {name=l5005 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2320 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
@@ -259,5 +259,11 @@ T {after the crossing, which is the comparator's own lag on the ramp and what th
 T {VBRAISE mirrors a reference voltage over a matched rppd, so the raise is a fixed voltage at every corner.} 2100 1090 0 0 0.2 0.2 {}
 T {The tail is not boosted. A boost moved the trip point by 9 mV (ss) to 28 mV (ff, wcs passives), because the second stage's} 2100 1110 0 0 0.2 0.2 {}
 T {mirror offset grows with its current, and that spread alone moved the 10 ke- landing by 0.7 ke- between the corners.} 2100 1130 0 0 0.2 0.2 {}
-T {range-1 sink, two units of 2u/6u} 2560 1440 0 0 0.2 0.2 {}
-T {range-2 sink, half a unit, so range 2 gets a fifth of the range-1 raise} 2240 1420 0 0 0.2 0.2 {}
+T {range-1 sink, 3u/6u, with MR7 the 5u/6u of the bias replica} 2560 1440 0 0 0.2 0.2 {}
+T {range-2 sink, 2u/6u: range 2 gets two fifths of the range-1 raise, 20 mV, as its reset ramp is about half as steep} 2240 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1350 0 0 {name=C1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 1320 0 1 {name=l5200 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 2700 1380 0 1 {name=l5201 sig_type=std_logic lab=VSS}
+T {raise onset filter, 252 fF MIM over the pair, TopMetal1 plate on SRC2} 2740 1420 0 0 0.2 0.2 {}
+T {With the degeneration it gives the raise a rise time of a few ns, like the ramp of the reset at the CSA output.} 2100 1150 0 0 0.2 0.2 {}
+T {A step raise ended the reset of hits just over threshold after its shortest pulse and left them above it, so they fired twice.} 2100 1170 0 0 0.2 0.2 {}
