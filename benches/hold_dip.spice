@@ -24,12 +24,14 @@ set threshold_e = 1000
 .endc
 .include $ROOT/benches/threshold.ctl
 .include $ROOT/benches/risecount.ctl
+* Both runs step at most 0.5 ns: with 1 ns steps ngspice stopped with a
+* time step too small just after the long decision's reset at ss_cold.
 .control
 alterparam charge = 10000
 alterparam enable = 1
 alterparam hit = 1500
 reset
-tran 1n 2.7u
+tran 0.5n 2.7u
 meas tran long_fall when v(hit)=$half fall=1
 meas tran small_rise when v(hit)=$half rise=2
 let long_us = long_fall * 1e6
@@ -39,7 +41,7 @@ let dip_at = small_rise + 3n
 alterparam dip = $&dip_at
 alterparam excursion = 400
 reset
-tran 1n 2.7u 2.4u
+tran 0.5n 2.7u 2.4u
 let after_hold_rises = rise_count(v(hit) gt $half)
 echo "after_hold_rises = $&after_hold_rises"
 

@@ -260,7 +260,7 @@ T {VBRAISE mirrors a reference voltage over a matched rppd, so the raise is a fi
 T {The tail is not boosted. A boost moved the trip point by 9 mV (ss) to 28 mV (ff, wcs passives), because the second stage's} 2100 1110 0 0 0.2 0.2 {}
 T {mirror offset grows with its current, and that spread alone moved the 10 ke- landing by 0.7 ke- between the corners.} 2100 1130 0 0 0.2 0.2 {}
 T {range-1 sink, 3u/6u, with MR7 the 5u/6u of the bias replica} 2560 1440 0 0 0.2 0.2 {}
-T {range-2 sink, 2u/6u: range 2 gets two fifths of the range-1 raise, 20 mV, as its reset ramp is about half as steep} 2240 1420 0 0 0.2 0.2 {}
+T {range-2 sink, 2u/6u: range 2 gets two fifths of the range-1 raise, 22 mV, as its reset ramp is about half as steep} 2240 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2700 1350 0 0 {name=C1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1320 0 1 {name=l5200 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2700 1380 0 1 {name=l5201 sig_type=std_logic lab=VSS}
