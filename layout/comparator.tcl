@@ -153,13 +153,11 @@ device MR7 sg13_lv_nmos 42.0 [line $n2 2] w 2 l 6 nf 1 topc 0 botc 1
 
 # TAIL ROW
 device M3 sg13_lv_nmos 14.0 [line $n1 3] w 3 l 2 nf 4 topc 1 botc 0 conn_gates 1
-device MT2 sg13_lv_nmos 25.0 [line $n1 6] w 6 l 2 nf 4 topc 1 botc 0 conn_gates 1
-device MT3 sg13_lv_nmos 31.6 [line $n1 2] w 2 l 0.13 nf 1 topc 1 botc 0
-device MT4 sg13_lv_nmos 32.9 [line $n1 4] w 4 l 0.13 nf 1 topc 1 botc 0
 device MR4 sg13_lv_nmos 34.2 [line $n1 1] w 1 l 0.13 nf 1 topc 1 botc 0
 
-# Raise sinks in 2u/6u units like their bias replica: two in MR3, one in MR7.
-device MR3 sg13_lv_nmos 42.12 [line $n1 2] w 2 l 6 nf 2 topc 1 botc 0 conn_gates 1
+# Raise sinks of 6 um length like their 5u/6u bias replica: MR3 3 um and
+# MR7 2 um, so range 1 (both) takes the replica's current, range 2 two fifths.
+device MR3 sg13_lv_nmos 42.12 [line $n1 1.5] w 1.5 l 6 nf 2 topc 1 botc 0 conn_gates 1
 
 # PMOS ROW
 # Each switch pair shares its DAC node: left finger to SRC1, right to SRC2.
@@ -238,17 +236,13 @@ for {set row 0} {$row < 5} {incr row} {
 box {*}$ring
 sg13g2::nwell_draw
 
-# CHANNEL C0: TAIL AND TAILB
+# CHANNEL C0: TAIL AND THE RAISE SINKS
 foreach index {0 2 4} {
     stub [contact M3 $index] $n1 [level c0 0]
-    stub [contact MT2 $index] $n1 [level c0 1]
 }
 foreach index {1 3} {
     vwire m1 [contact M3 $index] 0.3 $n1 0.26
-    vwire m1 [contact MT2 $index] 0.3 $n1 0.26
 }
-stub [px MT3 D] $n1 [level c0 0]
-stub [px MT4 S] $n1 [level c0 1]
 stub [px MR4 D] $n1 [level c0 1]
 stub [px MR4 S] $n1 [level c0 0]
 stub [contact MR3 0] $n1 [level c0 0]
@@ -256,20 +250,15 @@ stub [contact MR3 2] $n1 [level c0 0]
 vwire m1 [contact MR3 1] 0.3 $n1 0.26
 set tail_x 8.6
 set rsink_x 35.1
-hwire m2 [level c0 0] $tail_x [px MT3 D]
-hwire m2 [level c0 1] [contact MT2 0] [px MT4 S]
+hwire m2 [level c0 0] $tail_x [contact M3 4]
 hwire m2 [level c0 0] [px MR4 S] [contact MR3 2]
 hwire m2 [level c0 1] [px MR4 D] $rsink_x
 
-# TAILM between the boost switch and its range switch
-vwire m1 [px MT3 S] $n1 3.5
-vwire m1 [px MT4 D] $n1 3.5
-hwire m1 3.5 [px MT3 S] [px MT4 D]
 riser $tail_x [level c0 0] [level c2 5]
 riser $rsink_x [level c0 1] [level c2 5]
 
 # CHANNEL C1: GATES OF THE NMOS ROWS
-foreach {name track} {M3 0 MT2 0 MT3 1 MT4 2 MR4 2 MR3 0} {
+foreach {name track} {M3 0 MR4 2 MR3 0} {
     stub [px $name G] [py $name G] [level c1 $track]
 }
 foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR7 0} {
@@ -277,10 +266,13 @@ foreach {name track} {PA0 2 PA1 2 PB0 3 PB1 3 MR2 1 MB1 0 MB2 0 M8 3 M9 3 MR7 0}
 }
 hwire m2 [level c1 0] [px M3 G] [px MB2 G]
 hwire m2 [level c1 0] [px MR3 G] [px MR7 G]
-hwire m2 [level c1 1] [px MR2 G] [px MT3 G]
 hwire m2 [level c1 2] [px PA0 G] [px PA1 G]
-hwire m2 [level c1 2] [px MT4 G] [px MR4 G]
 hwire m2 [level c1 3] [px PB0 G] [px PB1 G]
+
+# lone gate landings get enough M2 for its area
+foreach {name track} {MR2 1 MR4 2} {
+    hwire m2 [level c1 $track] [expr {[px $name G] - 0.3}] [expr {[px $name G] + 0.3}] 0.3
+}
 set n3_x 34.5
 hwire m2 [level c1 3] [px M8 G] [px M9 G]
 riser $n3_x [level c1 3] [level c2 1]
@@ -307,8 +299,8 @@ stub [px MB1 D] $bleed_top [level c2 3]
 stub [px MB1 S] $bleed_top [level c2 0]
 stub [px MB2 D] $bleed_top [level c2 4]
 stub [px MB2 S] $bleed_top [level c2 0]
-stub [px MR7 D] [expr {$n2 + 1.86}] [level c2 5]
-stub [px MR7 S] [expr {$n2 + 1.86}] [level c2 0]
+stub [px MR7 D] $pair_top [level c2 5]
+stub [px MR7 S] $pair_top [level c2 0]
 foreach {name drain} {M8 1 M9 2} {
     stub [contact $name 0] $wide_top [level c2 $drain]
     stub [contact $name 1] $wide_top [level c2 0]
@@ -385,6 +377,37 @@ vwire m2 $vbdac_x [level c3 4] [expr {$yrow(4) + 0.72}]
 riser 22.1 [level c3 2] [level c2 3]
 riser 25.0 [level c3 3] [level c2 4]
 
+# RAISE ONSET FILTER
+# One 12.9 um MIM over the tail row and the pair. Its TopMetal1 plate is SRC2
+# and its Metal5 bottom plate is VSS, which screens the rows below from it.
+set cap [magic::gencell_makecell sg13g2::cap_cmim w 12.9 l 12.9]
+load comparator
+box 0 0 0 0
+getcell $cap child 0 0 parent 25.0 8.0
+
+# SRC2 rises from its C2 track to a TopVia1 north of the bottom plate.
+set src2_x 20.0
+foreach n {2 3 4} {
+    via $n $src2_x [level c2 2]
+    rect m[expr {$n + 1}] [expr {$src2_x - 0.2}] [expr {[level c2 2] - 0.2}] \
+        [expr {$src2_x + 0.2}] [expr {[level c2 2] + 0.2}]
+}
+box [expr {$src2_x - 0.31}] [expr {[level c2 2] - 0.31}] [expr {$src2_x + 0.31}] [expr {[level c2 2] + 0.31}]
+units internal
+sg13g2::via5_draw
+units microns
+rect m5 [expr {$src2_x - 0.4}] [expr {[level c2 2] - 0.4}] [expr {$src2_x + 0.4}] [expr {[level c2 2] + 0.4}]
+rect m6 [expr {$src2_x - 0.82}] 12.0 [expr {$src2_x + 0.82}] [expr {[level c2 2] + 0.82}]
+
+# The bottom plate falls to the VSS track on the C2 channel.
+set cap_vss_x 30.0
+rect m5 [expr {$cap_vss_x - 0.5}] 14.5 [expr {$cap_vss_x + 0.5}] [expr {[level c2 0] + 0.3}]
+foreach n {2 3 4} {
+    via $n $cap_vss_x [level c2 0]
+}
+rect m3 [expr {$cap_vss_x - 0.2}] [expr {[level c2 0] - 0.2}] [expr {$cap_vss_x + 0.2}] [expr {[level c2 0] + 0.2}]
+rect m4 [expr {$cap_vss_x - 0.2}] [expr {[level c2 0] - 0.2}] [expr {$cap_vss_x + 0.2}] [expr {[level c2 0] + 0.2}]
+
 # PORTS
 pin INP m2 [px PA0 G] [level c1 2]
 pin INN m2 [px PB0 G] [level c1 3]
@@ -395,7 +418,7 @@ for {set index 0} {$index < 4} {incr index} {
     pin TRIMB$index m2 [px SW$index G0] [level c3 0]
 }
 pin HOLDB m2 [px MH2 G] [level c3 1]
-pin BOOST m2 [px MR2 G] [level c1 1]
+pin RAISE m2 [px MR2 G] [level c1 1]
 pin RANGEB m2 [px MR4 G] [level c1 2]
 pin X m2 [contact M9 0] [level c2 2]
 pin VBCMP m2 [px M3 G] [level c1 0]
