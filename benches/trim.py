@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import fcntl
+import hashlib
 import os
 import pathlib
 import re
@@ -126,8 +128,12 @@ echo "placed $vth"
 
 
 def plain_header(text):
-    """The mismatch-free twin of a mismatch header."""
-    return re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    """The mismatch-free twin of a mismatch header: the same corner without
+    mismatch, so the sample's title line and seed go too, and every sample of
+    a corner has the same twin."""
+    text = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    text = re.sub(r"(?m)^\*.*\n", "", text)
+    return re.sub(r"(?im)^(\.option\b.*?)\s*\bseed\s*=\s*\S+", r"\1", text)
 
 
 def deck(header, netlist, root, control):
@@ -251,6 +257,48 @@ def figures(levels, target=TARGET_E, window=WINDOW_E):
             "trimmed_error_e": error, "code": code}
 
 
+# PLACEMENT, ONCE A CORNER
+# Every sample of a corner has the same mismatch-free twin, so the first
+# sample to get the lock places VTH and leaves it beside the sample folders
+# under a key of everything that the placement reads; the others read it.
+def placement_key(header_text, netlist_text, bench_texts):
+    digest = hashlib.sha256()
+    for text in (header_text, netlist_text, *bench_texts):
+        digest.update(text.encode())
+        digest.update(b"\0")
+    return digest.hexdigest()[:16]
+
+
+def read_placed(path):
+    """VTH from a placement file; a file that is not one number fails."""
+    text = path.read_text()
+    match = re.fullmatch(rf"\s*({NUMBER})\s*", text)
+    if not match:
+        raise SearchError(f"unreadable placement file {path}: {text[:40]!r}")
+    return float(match[1])
+
+
+def placed_vth(folder, header, netlist, root):
+    plain = plain_header(header.read_text())
+    benches = [(root / name).read_text() for name in (
+        "benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
+        "spice/channel.spice", "benches/fixture.spice")]
+    key = placement_key(plain, netlist.read_text(), benches + [MIDDLE, CALIBRATE, PLACE])
+    shared = folder.parent / f"placement-{key}"
+    with open(folder.parent / f"placement-{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if shared.exists():
+            vth = read_placed(shared)
+            print(f"VTH read from {shared.name}, placed by an earlier sample of this corner")
+            return vth
+        nominal_header = folder / "nominal_header.spice"
+        nominal_header.write_text(plain)
+        place = PLACE.format(sweeps=MIDDLE, target=TARGET_E)
+        vth = parse_placed(run(folder, "nominal", deck(nominal_header, netlist, root, CALIBRATE + place)))
+        shared.write_text(f"{vth!r}\n")
+        return vth
+
+
 # SEARCH
 def main():
     root = pathlib.Path.cwd()
@@ -258,11 +306,7 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
 
-    nominal_header = folder / "nominal_header.spice"
-    nominal_header.write_text(plain_header(header.read_text()))
-    place = PLACE.format(sweeps=MIDDLE, target=TARGET_E)
-    nominal = run(folder, "nominal", deck(nominal_header, netlist, root, CALIBRATE + place))
-    vth = parse_placed(nominal)
+    vth = placed_vth(folder, header, netlist, root)
 
     control = CALIBRATE + f"set vth = {vth!r}\n" + MIDDLE + neighbour_sweeps()
     sample = run(folder, "sample", deck(header, netlist, root, control))

@@ -106,8 +106,10 @@ reading of the plan and the specification.
    * - m6
      - Cf2's free plate drifts while range 1 is selected.
      - minor
-     - It is held at VBL while RANGE is low.
-     - gain bench (range 2 after range 1)
+     - The plate is held at VBL while RANGE is low, by an NMOS gated by
+       RANGEB. The first netlist tied it to IN instead and claimed this fix
+       wrongly (finding D3 of the second review).
+     - range_toggle bench, row range_write
    * - S1
      - A 1.2 ke- hit at a 1.0 ke- threshold decays through the threshold at
        about 12 e-/ns while the noise (115 to 135 e- rms) changes within
@@ -131,11 +133,102 @@ reading of the plan and the specification.
        MASK silences only HIT and RSTEN stops endless resets.
      - startup bench, run with the reset configuration (masked)
 
-Changes after the review
-------------------------
+Review of the first channel that worked at typical
+--------------------------------------------------
 
-The comparator now boosts its tail while the reset runs, raises its trip point
-in range 1 during the reset, and takes RANGE as a port. I_RST is 45 nA instead
-of 70 nA, and the comparator tail is 6 uA. These changes came from the
-benches and have not yet had an independent review of their own, which
-signoff/pending lists.
+The channel that first met every row at tt was read again, netlists, benches
+and logs against the specification, with two cases simulated at tt. Each
+finding below has its fix and the row or run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The range-1 trip raise was a 2 uA sink times an rppd, so in electrons
+       it followed the passives and not the lag that it cancels: with ff
+       transistors and wcs passives the 10 ke- hit would settle over its own
+       threshold and fire again. Range 2 had no raise and landed 1.13 ke-
+       low at ss_hot.
+     - serious
+     - The raise is now a voltage fixed by a matched rppd: the bench bias
+       forces 0.44 V over an rppd of the degeneration's width and 8 times its
+       length and mirrors that current into the raise sinks, so they add
+       55 mV at the pair's sources in range 1 and two fifths of it in
+       range 2 at every corner. A 252 fF MIM on SRC2 gives the raise a rise
+       time like the reset ramp's, so hits just over threshold do not fire
+       twice.
+     - row function at every corner; recovery bench at ff_wcs_cold
+       (crossings, doc/corners.rst)
+   * - D2
+     - The hold shift's coupling capacitor kicked HGATE about 1 V over VDD
+       when HOLD fell, which stopped ngspice in the start-up bench at
+       ss_cold and left the next hold shift without effect.
+     - serious
+     - The coupling capacitor is gone. A switch driven at logic levels from
+       HOLDB steers the hold current between SRC2 and the tail, so no node
+       is driven beyond the rails.
+     - row startup at every corner, from VSS and from VDD; rows
+       single_fire_after_hold and hold_gate (1.5 ke- hit with a 400 e- dip
+       2 us after a long HOLD, ss_cold)
+   * - D3
+     - A RANGE write fired a false hit in every pixel, because Cf2's free
+       plate was tied to IN in range 1; the first review table claimed the
+       plate was held at VBL (see m6).
+     - serious
+     - An NMOS gated by RANGEB holds the plate at VBL in range 1, and the m6
+       entry is corrected.
+     - row range_write (range_toggle bench: RANGE written both ways with no
+       hit, HIT must stay low)
+   * - D4
+     - A masked pixel under its baseline with RSTEN low parked X near the
+       inverter's switching point and drew about 110 uW at tt.
+     - serious
+     - The park device M12 has a switch in series driven by RSTEN, so X goes
+       to a rail when the reset is disabled. A hot pixel is written masked
+       with RSTEN low (README).
+     - row hot_pixel_power (power bench, threshold 2 ke- under the baseline,
+       masked, RSTEN low)
+   * - m7
+     - The trim search ran the mismatch-free placement of VTH again in every
+       sample.
+     - minor
+     - The first sample of a corner places VTH and leaves it beside the
+       sample folders under a key of the corner's header without its seed,
+       the netlist and the bench files; the other samples read it.
+     - tests of the trim search (placement runs once a corner, garbled
+       placement file fails); trim bench
+   * - m8
+     - 3 of 80 trim samples gave no figure.
+     - minor
+     - Each cause was mended (see Design failures, "Trim search lost samples
+       at the edge of its codes" and "Operating point lost after gating
+       HOLD"); no sample is dropped.
+     - row trim_yield at ss_cold and ss_hot, 40 samples each
+   * - m9
+     - The power at rest is 45.9 uW at tt, a margin of 8%, and the
+       comparator draws about 12 uA against a 6 uA tail.
+     - minor
+     - None: the row is met at tt, and the margin is stated in the README.
+     - row power
+   * - m10
+     - The comparator's rppd resistors print vmax warnings during operating
+       point iterations.
+     - minor
+     - None: they are warnings of the iterations, not of the solution.
+     - bench logs
+
+Changes after the reviews
+-------------------------
+
+After the second review the comparator lost its tail boost, its decision and
+TRIP inverters were made faster, HIT and the raise delay take a copy of Y,
+and the raise's onset is filtered by the MIM on SRC2 (Design failures,
+"Recovery late and small hits landing low at ss" and "A step raise fired
+small hits twice"). These changes came from the benches and have had no
+independent review.

@@ -310,3 +310,53 @@ least M2 area. Magic writes rppd without EXTBlock and its body as PolyRes
 with no GatPoly, so covering only the heads left sign-off with no resistor;
 the fix-up script grows the body and heads by 0.18 um, as the kit's own
 output rule does.
+
+Recovery late and small hits landing low at ss
+----------------------------------------------
+
+With both cores extracted, the 10 ke- hit of the recovery bench left the
+comparator low at 61.7 ns at ss_cold and 61.3 ns at ss_hot (limit 60 ns),
+landing 1.6 ke- under its baseline, and three hits of the hits bench were
+missed at ss_cold and ss_hot. The decision node X follows the input almost
+linearly on the reset ramp, so TRIP fell about 1.5 ke- after the raised trip
+point. The tail boost was dropped (it moved the trip point by 9 to 28 mV
+between corners), the decision and TRIP inverters were made faster, with HIT
+and the raise delay taken from a copy of Y, and the range-1 raise went from
+12.5 to 50 mV. The recovery bench then gave 57.6 ns at ss_cold, 57.4 ns at
+ss_hot and 53.1 ns at ff_wcs_cold, with the hits bench met at ss_hot.
+
+A step raise fired small hits twice
+-----------------------------------
+
+With the 50 mV raise the 3 ke- range-1 hit of the sweep bench fired twice at
+tt. A hit whose output stands less than the raise above the threshold when
+its reset starts saw the raised trip point at once, so the reset stopped
+after its shortest pulse (about 3 ns, 1.2 ke- at tt) and left the output over
+the threshold. Three attempts on the raise alone failed, run on the channel
+deck of the sweep bench with 1 to 10 ke- hits:
+
+- a smaller raise: 30, 35 and 40 mV each fired a 2.5 or 3 ke- hit twice at
+  tt, ss_cold, ff_cold or ff_wcs_cold, and at 30 mV the 8 ke- hit landed
+  1.2 ke- low at ss_cold;
+- a raise that starts late, through a slow pull-up of RAISE (0.15 um wide
+  and 1, 2 or 4 um long): the double firing moved to 3 or 4 ke-;
+- a lead capacitor from INP to SRC2 (100 and 150 fF): it loaded the follower
+  and the 3 to 6 ke- hits landed 1.2 to 1.7 ke- low.
+
+The fix filters the raise's onset: a 252 fF MIM from SRC2 to VSS, with the
+degeneration, gives the raise a rise time of a few ns, like the ramp of the
+reset at the CSA output, so a short reset sees only a small raise. The raise
+is now 55 mV in range 1 and 22 mV in range 2 (two fifths, as its reset ramp
+is about half as steep; with a fifth the 20 ke- range-2 hit landed 980 e- low
+at tt). The sweep bench then fired every hit once at tt, with landings from
+-547 to -53 e- (range 1) and -255 to +64 e- (range 2); runs of 1 to 6 ke- in
+0.5 ke- steps fired once at ff_cold and ff_wcs_cold, and the recovery bench
+gave 58.3 ns at ss_cold (landing -518 e-) and 53.9 ns at ff_wcs_cold.
+
+Hold bench stopped by the solver
+--------------------------------
+
+With the MIM on SRC2, the hold bench stopped at ss_cold with a time step too
+small at 338.7 ns, 4 ns after the long decision's reset ended, while every
+node stood still. Both of its runs now step at most 0.5 ns, and it gives one
+rise and a hold gate of -1.9 mV.

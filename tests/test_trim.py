@@ -156,12 +156,74 @@ def test_clean_log_passes(trim):
 
 
 # HEADER
-def test_plain_header_drops_only_the_mismatch_suffix(trim):
-    header = (".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
-              ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
-              ".lib /kit/cornerDIO.lib dio_ss\n"
-              ".option seed=2\n")
-    plain = trim.plain_header(header)
+def test_plain_header_drops_the_mismatch_and_the_sample(trim):
+    def header(sample):
+        return (f"* ss_cold sample {sample}\n"
+                ".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n"
+                ".lib /kit/cornerRES.lib res_wcs_mismatch\n"
+                ".lib /kit/cornerDIO.lib dio_ss\n"
+                f".option seed={sample} method=gear itl1=400\n"
+                ".temp -20\n")
+    plain = trim.plain_header(header(2))
     assert "mos_ss\n" in plain and "res_wcs\n" in plain and "dio_ss\n" in plain
-    assert "mismatch" not in plain
-    assert ".option seed=2" in plain
+    assert "mismatch" not in plain and "seed" not in plain and "sample" not in plain
+    assert ".option method=gear itl1=400\n" in plain and ".temp -20\n" in plain
+    assert trim.plain_header(header(17)) == plain
+
+
+# PLACEMENT SHARED BY THE SAMPLES OF A CORNER
+def placement_inputs(tmp_path):
+    root = tmp_path / "root"
+    for name in ("benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
+                 "spice/channel.spice", "benches/fixture.spice"):
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        (root / name).write_text(f"* {name}\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_ss_mismatch\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt csa\n.ends\n")
+    return root, header, netlist
+
+
+def test_placement_runs_once_a_corner(trim, tmp_path, monkeypatch):
+    root, header, netlist = placement_inputs(tmp_path)
+    runs = []
+    monkeypatch.setattr(trim, "run", lambda folder, name, text: runs.append(text) or "placed 0.7125\n")
+    found = []
+    for sample in ("ss_cold_sample_1", "ss_cold_sample_2"):
+        folder = tmp_path / "trim" / sample
+        folder.mkdir(parents=True)
+        found.append(trim.placed_vth(folder, header, netlist, root))
+    assert found == [0.7125, 0.7125]
+    assert len(runs) == 1
+    assert "mos_ss_mismatch" not in runs[0] and "mos_ss" in (tmp_path / "trim" / "ss_cold_sample_1" / "nominal_header.spice").read_text()
+
+
+def test_placement_key_follows_every_input(trim):
+    key = trim.placement_key("h", "n", ["a", "b"])
+    assert key == trim.placement_key("h", "n", ["a", "b"])
+    assert len({key, trim.placement_key("H", "n", ["a", "b"]), trim.placement_key("h", "N", ["a", "b"]),
+                trim.placement_key("h", "n", ["b", "a"]), trim.placement_key("hn", "", ["a", "b"])}) == 5
+
+
+def test_placement_file_reads_its_number(trim, tmp_path):
+    path = tmp_path / "placement"
+    path.write_text("0.70125\n")
+    assert trim.read_placed(path) == 0.70125
+
+
+@pytest.mark.parametrize("text", ["", "placed\n", "0.7 0.8\n", "nan-ish\n"])
+def test_garbled_placement_file_fails(trim, tmp_path, text):
+    path = tmp_path / "placement"
+    path.write_text(text)
+    with pytest.raises(trim.SearchError):
+        trim.read_placed(path)
+
+
+def test_missing_placement_input_fails(trim, tmp_path):
+    root, header, netlist = placement_inputs(tmp_path)
+    (root / "benches/bias.spice").unlink()
+    folder = tmp_path / "trim" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    with pytest.raises(OSError):
+        trim.placed_vth(folder, header, netlist, root)
