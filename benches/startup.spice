@@ -21,6 +21,9 @@ shold elec rail release 0 hold_switch
 set threshold_e = 1000
 .endc
 .include $ROOT/benches/threshold.ctl
+
+* Steps of at most 2 ns: with 5 ns steps ngspice stopped with a time step too
+* small on the schematic at tt, as the first reset from VSS ended.
 .control
 set settle_worst = 0
 alterparam rsten = 1
@@ -29,7 +32,7 @@ alterparam ramp = 1
 foreach rail 0 1
   alterparam start = $rail
   reset
-  tran 5n 60u
+  tran 2n 60u
   let away = (abs(v(xchannel.csa_out) - $base_out) gt 0.01) or (v(xchannel.trip) gt $half)
   meas tran rested when away=0.5 fall=last
   let settle = (rested - 0.9u) * 1e6

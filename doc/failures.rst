@@ -360,3 +360,12 @@ With the MIM on SRC2, the hold bench stopped at ss_cold with a time step too
 small at 338.7 ns, 4 ns after the long decision's reset ended, while every
 node stood still. Both of its runs now step at most 0.5 ns, and it gives one
 rise and a hold gate of -1.9 mV.
+
+Start-up bench stopped by the solver
+------------------------------------
+
+With the MIM on SRC2, the start-up bench from VSS stopped on the schematic at
+tt (`signoff sim signoff/pixel.toml startup --corner tt --schematic`) with a
+time step too small at 6.07 us, as the first reset ended, with the output
+falling at 10 mV/ns. The same deck with steps of at most 2 ns or 1 ns runs
+through, and the bench now steps at most 2 ns.
