@@ -160,8 +160,8 @@ finding below has its fix and the row or run that shows it.
        forces 0.44 V over an rppd of the degeneration's width and 8 times its
        length and mirrors that current into the raise sinks, so they add
        55 mV at the pair's sources in range 1 and two fifths of it in
-       range 2 at every corner. A 252 fF MIM on SRC2 gives the raise a rise
-       time like the reset ramp's, so hits just over threshold do not fire
+       range 2 at every corner. A 5u/4u PMOS capacitor on SRC2 gives the raise
+       a rise time like the reset ramp's, so hits just over threshold do not fire
        twice.
      - row function at every corner; recovery bench at ff_wcs_cold
        (crossings, doc/corners.rst)
@@ -228,7 +228,7 @@ Changes after the reviews
 
 After the second review the comparator lost its tail boost, its decision and
 TRIP inverters were made faster, HIT and the raise delay take a copy of Y,
-and the raise's onset is filtered by the MIM on SRC2 (Design failures,
+and the raise's onset is filtered by a PMOS capacitor on SRC2 (Design failures,
 "Recovery late and small hits landing low at ss" and "A step raise fired
 small hits twice"). These changes came from the benches and have had no
 independent review.

@@ -343,7 +343,7 @@ deck of the sweep bench with 1 to 10 ke- hits:
 - a lead capacitor from INP to SRC2 (100 and 150 fF): it loaded the follower
   and the 3 to 6 ke- hits landed 1.2 to 1.7 ke- low.
 
-The fix filters the raise's onset: a 252 fF MIM from SRC2 to VSS, with the
+The fix filters the raise's onset: about 250 fF on SRC2, with the
 degeneration, gives the raise a rise time of a few ns, like the ramp of the
 reset at the CSA output, so a short reset sees only a small raise. The raise
 is now 55 mV in range 1 and 22 mV in range 2 (two fifths, as its reset ramp
@@ -356,7 +356,7 @@ gave 58.3 ns at ss_cold (landing -518 e-) and 53.9 ns at ff_wcs_cold.
 Hold bench stopped by the solver
 --------------------------------
 
-With the MIM on SRC2, the hold bench stopped at ss_cold with a time step too
+With a 252 fF MIM on SRC2, the hold bench stopped at ss_cold with a time step too
 small at 338.7 ns, 4 ns after the long decision's reset ended, while every
 node stood still. Both of its runs now step at most 0.5 ns, and it gives one
 rise and a hold gate of -1.9 mV.
@@ -368,4 +368,11 @@ With the MIM on SRC2, the start-up bench from VSS stopped on the schematic at
 tt (`signoff sim signoff/pixel.toml startup --corner tt --schematic`) with a
 time step too small at 6.07 us, as the first reset ended, with the output
 falling at 10 mV/ns. The same deck with steps of at most 2 ns or 1 ns runs
-through, and the bench now steps at most 2 ns.
+through, and the bench now steps at most 2 ns. With 2 ns steps the same
+bench still stopped at the crossing ss, 1.08 V, 70 C with bcs passives
+(`make crossings`), at 5.07 us. A plain 252 fF capacitor in place of the MIM
+ran through, and so did the trapezoidal method. The kit's MIM model puts
+55 mohm in series with its capacitance, a stiff node on SRC2. The onset
+filter is now a 5u/4u PMOS capacitor (about 240 fF at VSG 0.6 to 0.9 V) with
+its gate on SRC2, and the start-up bench then rests at ss_bcs_hot (6.15 us)
+and on the schematic at tt (6.02 us).

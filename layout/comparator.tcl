@@ -378,35 +378,28 @@ riser 22.1 [level c3 2] [level c2 3]
 riser 25.0 [level c3 3] [level c2 4]
 
 # RAISE ONSET FILTER
-# One 12.9 um MIM over the tail row and the pair. Its TopMetal1 plate is SRC2
-# and its Metal5 bottom plate is VSS, which screens the rows below from it.
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 12.9 l 12.9]
-load comparator
-box 0 0 0 0
-getcell $cap child 0 0 parent 25.0 8.0
+# A 5u/4u PMOS, gate on SRC2 and channel on VDD, gives about 240 fF. A MIM of
+# that value carries the kit's 55 mohm in series, and ngspice then stopped
+# with a time step too small in the start-up and hold benches.
+device MC sg13_lv_pmos 44.0 [line $p1 5] w 5 l 4 nf 1 topc 1 botc 0
+rect nwell 37.5 25.0 48.5 33.0
+stub [px MC D] $p1 [level c2 7]
+stub [px MC S] $p1 [level c2 7]
+hwire m2 [level c2 7] $vdd_x [px MC S]
 
-# SRC2 rises from its C2 track to a TopVia1 north of the bottom plate.
+# SRC2 rises at x 20 and runs on M4 to the gate.
 set src2_x 20.0
-foreach n {2 3 4} {
-    via $n $src2_x [level c2 2]
-    rect m[expr {$n + 1}] [expr {$src2_x - 0.2}] [expr {[level c2 2] - 0.2}] \
-        [expr {$src2_x + 0.2}] [expr {[level c2 2] + 0.2}]
+set gate_x [px MC G]
+set gate_y [py MC G]
+via 1 $gate_x $gate_y
+rect m2 [expr {$gate_x - 0.2}] [expr {$gate_y - 0.2}] [expr {$gate_x + 0.2}] [expr {$gate_y + 0.2}]
+foreach {x y} [list $src2_x [level c2 2] $gate_x $gate_y] {
+    via 2 $x $y
+    via 3 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-box [expr {$src2_x - 0.31}] [expr {[level c2 2] - 0.31}] [expr {$src2_x + 0.31}] [expr {[level c2 2] + 0.31}]
-units internal
-sg13g2::via5_draw
-units microns
-rect m5 [expr {$src2_x - 0.4}] [expr {[level c2 2] - 0.4}] [expr {$src2_x + 0.4}] [expr {[level c2 2] + 0.4}]
-rect m6 [expr {$src2_x - 0.82}] 12.0 [expr {$src2_x + 0.82}] [expr {[level c2 2] + 0.82}]
-
-# The bottom plate falls to the VSS track on the C2 channel.
-set cap_vss_x 30.0
-rect m5 [expr {$cap_vss_x - 0.5}] 14.5 [expr {$cap_vss_x + 0.5}] [expr {[level c2 0] + 0.3}]
-foreach n {2 3 4} {
-    via $n $cap_vss_x [level c2 0]
-}
-rect m3 [expr {$cap_vss_x - 0.2}] [expr {[level c2 0] - 0.2}] [expr {$cap_vss_x + 0.2}] [expr {[level c2 0] + 0.2}]
-rect m4 [expr {$cap_vss_x - 0.2}] [expr {[level c2 0] - 0.2}] [expr {$cap_vss_x + 0.2}] [expr {[level c2 0] + 0.2}]
+hwire m4 [level c2 2] $src2_x $gate_x 0.3
+vwire m4 $gate_x [level c2 2] $gate_y 0.3
 
 # PORTS
 pin INP m2 [px PA0 G] [level c1 2]

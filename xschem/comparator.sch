@@ -261,9 +261,12 @@ T {The tail is not boosted. A boost moved the trip point by 9 mV (ss) to 28 mV (
 T {mirror offset grows with its current, and that spread alone moved the 10 ke- landing by 0.7 ke- between the corners.} 2100 1130 0 0 0.2 0.2 {}
 T {range-1 sink, 3u/6u, with MR7 the 5u/6u of the bias replica} 2560 1440 0 0 0.2 0.2 {}
 T {range-2 sink, 2u/6u: range 2 gets two fifths of the range-1 raise, 22 mV, as its reset ramp is about half as steep} 2240 1420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 1350 0 0 {name=C1 model=cap_cmim w=12.9u l=12.9u m=1 spiceprefix=X}
-C {lab_pin.sym} 2700 1320 0 1 {name=l5200 sig_type=std_logic lab=SRC2}
-C {lab_pin.sym} 2700 1380 0 1 {name=l5201 sig_type=std_logic lab=VSS}
-T {raise onset filter, 252 fF MIM over the pair, TopMetal1 plate on SRC2} 2740 1420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1350 0 0 {name=MC l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 1350 0 0 {name=l5200 sig_type=std_logic lab=SRC2}
+C {lab_pin.sym} 2720 1320 0 1 {name=l5201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 1380 0 1 {name=l5202 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 1350 0 1 {name=l5203 sig_type=std_logic lab=VDD}
+T {raise onset filter, 5u/4u PMOS as a capacitor, about 240 fF while inverted (VSG 0.6 to 0.9 V)} 2740 1420 0 0 0.2 0.2 {}
+T {A MIM has the kit's 55 mohm in series, and ngspice then stopped with a time step too small.} 2740 1440 0 0 0.2 0.2 {}
 T {With the degeneration it gives the raise a rise time of a few ns, like the ramp of the reset at the CSA output.} 2100 1150 0 0 0.2 0.2 {}
 T {A step raise ended the reset of hits just over threshold after its shortest pulse and left them above it, so they fired twice.} 2100 1170 0 0 0.2 0.2 {}
