@@ -26,64 +26,91 @@ The delay takes the comparator's decision ahead of the MASK gate, so a masked
 pixel still resets and reaches its rest point at power-up, while its HIT
 stays low. From HIT's rise until the reset current switches on (HOLD), the
 comparator's trip point is lowered by about 400 e-, so a small hit that sits
-near the threshold fires once. While the reset runs, the comparator's tail
-current is boosted and, in range 1, its trip point is raised by about
-1.2 ke-, so the reset current is steered away early by the charge that the
-CSA still delivers after RSTB rises.
+near the threshold fires once. While the reset runs, the trip point is raised
+by a current sink on the pair's source, so the reset current is steered away
+early by the charge that still flows after the comparator falls. The raise is
+55 mV at the pair's sources in range 1 and 22 mV in range 2, because the sink
+current is a reference voltage over an rppd matched to the degeneration. A
+PMOS capacitor on the same source gives the raise a rise time of a few ns,
+like the reset ramp at the CSA output, so a hit just over the threshold does
+not fire twice.
+
+A hot pixel is written masked with RSTEN low. Its comparator then parks at a
+rail, and the channel draws no more than at rest.
 
 ## Results
 
-Typical corner (tt, 1.2 V, 27 C), every block on the schematic with the
-estimated wire loads. Each figure is printed by
-`signoff sim signoff/pixel.toml BENCH --corner tt`, which `make typical` runs
-for every bench. The trim figures come from
-`signoff sim signoff/pixel.toml trim --corner CORNER --samples 2`.
+The table gives every row of the specification and of our own configuration
+at the typical corner (tt, 1.2 V, 27 C), first with every cell on its
+schematic and then with the csa and comparator cores extracted from their
+layouts by Magic (the other four cells stay schematic, so signoff labels
+these rows "on the schematic"). The worst corner is taken over tt, ss and ff
+at 1.08 V and 1.32 V, -20 C and 70 C, on the extracted cores.
 
-| Figure | Bench | Limit | tt |
-|---|---|---|---|
-| Range-1 gain at the CSA output, 5 ke- | gain | at least 25 uV/e- | 31.7 uV/e- |
-| Range-2 gain over range-1 gain | gain | 0.45 to 0.55 | 0.502 |
-| ENC, range 1, reset off (from .noise) | noise | at most 180 e- rms (stretch 120) | 131 e- rms |
-| Comparator low after a 10 ke- hit | recovery | at most 60 ns | 52.5 ns |
-| CSA output from baseline at 60 ns | recovery | at most 1000 e- | 365 e- |
-| Landing of the 10 ke- hit, delay | recovery | | +290 e-, 15.7 ns |
-| Charge left by RSTB toggled with no hit | recovery | | 22 e- |
-| Loop phase margin, range 1 and 2 | loop | at least 50 deg | 75.7 and 62.8 deg |
-| Start-up, reset configuration (masked) | startup | at most 20 us | 6.0 us |
-| Power at rest | power | at most 50 uW | 45.9 uW |
-| Time walk, 2 to 10 ke- at 1.0 ke- | walk | stretch, at most 12 ns | 8.2 ns |
-| Missed hits of the function row | hits | 0 | 0 |
-| Peak nonlinearity, 10 ke- and 20 ke- | hits | at most 10 % | 3.2 % |
-| 1.5 ke- hit with a 400 e- dip, HIT rises | hits | exactly 1 | 1 |
-| Missed hits, 1 to 10 ke- and 2 to 20 ke- | sweep | 0 | 0 |
+- Schematic column: `signoff sim signoff/pixel.toml BENCH --corner tt
+  --schematic` on commit 47ec1e5.
+- Extracted and worst-corner columns: the CI run of commit 47ec1e5 (.ci/run
+  in a fresh clone with an empty HOME, `signoff run` on every configuration,
+  975 s on this machine's 2 cores). It ended SIGNOFF PASS for both cores and
+  SIGNOFF OPEN for the channel, open only on the rows of signoff/pending.
 
-The trim search at ss_cold with 2 samples trims both to within 66 e- of
-1.0 ke- (untrimmed 799 and 1432 e-, codes 9 and 5). The trim rows themselves
-take 40 samples at ss_cold and ss_hot in `signoff run`. No block is drawn yet,
-so every figure here is from the schematic.
+| Row | Limit | tt schematic | tt extracted | Worst (corner) | Margin |
+|---|---|---|---|---|---|
+| Range-1 gain at the CSA output, 5 ke- | at least 25 uV/e- | 33.4 | 29.3 | 27.0 (ss_hot) | 2.0 uV/e- |
+| Range-2 gain over range-1 gain | 0.45 to 0.55 | 0.472 | 0.482 | 0.479 (ff_cold) | 0.029 |
+| ENC, range 1, reset off (from .noise) | at most 180 e- rms | 130 | 130 | 139 (ss_hot) | 41 e- |
+| ENC stretch goal | at most 120 e- rms | 130 | 130 | 139 (ss_hot) | missed by 19 e- |
+| Comparator low after a 10 ke- hit | at most 60 ns | 53.7 | 54.8 | 58.1 (ss_cold) | 1.9 ns |
+| CSA output from baseline at 60 ns | at most 1000 e- | 177 | 56 | 171 (ss_hot) | 829 e- |
+| Loop phase margin, range 1 | at least 50 deg | 76.4 | 77.5 | 76.0 (ss_cold) | 26 deg |
+| Loop phase margin, range 2 | at least 50 deg | 61.9 | 62.7 | 60.3 (ss_cold) | 10 deg |
+| Start-up from either rail, reset configuration | at most 20 us | 6.02 | 6.02 | 6.98 (ss_cold) | 13 us |
+| Trim yield, 40 mismatch samples within 150 e- of 1.0 ke- | at least 0.95 | | | 1.0 (ss_cold and ss_hot) | 2 samples |
+| Power at rest | at most 50 uW | 45.8 | 45.8 | tt only | 4.2 uW |
+| Time walk, 2 to 10 ke- at 1.0 ke- (stretch) | at most 12 ns | 8.1 | 9.5 | 10.5 (ss_hot) | 1.5 ns |
+| Missed hits, 1.5 to 10 ke- and 5, 20 ke- | 0 | 0 | 0 | 0 (every corner) | |
+| Peak nonlinearity, 10 ke- and 20 ke- | at most 10 % | 2.9 | 3.3 | 4.5 (ss_cold) | 5.5 % |
+| Missed hits, 1 to 10 ke- and 2 to 20 ke- | 0 | 0 | 0 | tt only | |
+| 1.5 ke- hit with a 400 e- dip fires once (own) | exactly 1 | 1 | 1 | 1 (every corner) | |
+| RANGE written both ways with no hit, HIT rises (own) | 0 | 0 | 0 | 0 (every corner) | |
+| Hot pixel, masked with RSTEN low (own) | at most 50 uW | 44.2 | 44.4 | tt only | 5.6 uW |
+| 1.5 ke- dip case 2 us after a long HOLD fires once (own) | exactly 1 | | | 1 (ss_cold only) | |
+| Hold switch gate while that hit waits (own) | -0.3 to 0.2 V | | | -2.0 mV (ss_cold only) | |
 
-The whole specification over every corner and mismatch sample is judged by
-`signoff run signoff/pixel.toml`. Its run in CI on these circuits (.ci/run, 26
-minutes on 8 cores) met every row at every corner except three: start-up at
-ss_cold, where the solver stops on the comparator's HGATE node, the trim
-yield, where 3 of 80 mismatch samples lose their DC operating point (the other
-77 trim to within 83 e- of 1.0 ke-, from an untrimmed spread of 260 to 265 e-
-rms), and the 20 ke- range-2 hit at ss_hot, which lands 1.13 ke- under its
-baseline. The worst corners were 29.0 uV/e- (gain, ss_hot), 140 e- rms (ENC,
-ss_hot), 55.3 ns and 663 e- (recovery, ss_hot and ff_cold) and 60.4 degrees
-(range-2 phase margin, ss_cold). What is not met or not built yet is listed,
-with its reason, in `signoff/pending`, which CI prints.
+The trim rows take 40 samples at ss_cold and at ss_hot. Every sample trims to
+within 85 e- of 1.0 ke-, with codes 3 to 11 at ss_cold and 4 to 11 at
+ss_hot. The untrimmed threshold has a spread of 328 e- rms at ss_cold and
+306 e- rms at ss_hot. The first sample of each corner places VTH on the
+mismatch-free channel and the other samples reuse that placement.
+
+The model, the configuration logic and its flow are not built yet, so their
+rows (model_peak, logic_bench, logic_reset, flow_setup, flow_hold,
+flow_violations) have no figure. They and the other parts not built yet are
+listed, with their reasons, in `signoff/pending`, which CI prints. The
+channel's behaviour at the crossings of supply, temperature and passives and
+against sensor leakage is recorded in doc/corners.rst.
 
 ## Blocks
 
-| Cell | File | Contents |
-|---|---|---|
-| csa | xschem/csa.sch | PMOS input with a cascode on its drain, folded cascode, Cf1 and the switched Cf2, steered reset source with its dummy |
-| elbias | xschem/elbias.sch | I_FB source and the feedback device M_fb |
-| follower | xschem/follower.sch | wide PMOS follower with its n-well on its source |
-| comparator | xschem/comparator.sch | rppd-degenerated NMOS pair, 4-bit current-steering DAC, hold shift, MASK gate |
-| resetdelay | xschem/resetdelay.sch | current-starved delay, slow on the rising edge only, RSTB and HOLD |
-| channel | spice/channel.spice | the five cells and the wire loads between them |
+| Cell | Schematic | Layout | Contents |
+|---|---|---|---|
+| csa | xschem/csa.sch | layout/csa.tcl | PMOS input with a cascode on its drain, folded cascode, Cf1 and the switched Cf2 as MIM units, steered reset source with its dummy |
+| elbias | xschem/elbias.sch | | I_FB source and the feedback device M_fb |
+| follower | xschem/follower.sch | | wide PMOS follower with its n-well on its source |
+| comparator | xschem/comparator.sch | layout/comparator.tcl | rppd-degenerated NMOS pair, 4-bit current-steering DAC, hold shift, trip raise and its onset filter |
+| comparator_logic | xschem/comparator_logic.sch | | decision inverters, park switch, MASK gate, trim and range inverters, raise enable |
+| resetdelay | xschem/resetdelay.sch | | current-starved delay, slow on the rising edge only, RSTB and HOLD |
+| channel | spice/channel.spice | | the six cells and the wire loads between the schematic cells |
+
+The drawn cores are short Magic scripts that place the kit's generated
+devices and wire them by hand. The csa core is 828.6 um2 and the comparator
+core 2260.6 um2 (figures of `signoff run` on signoff/csa.toml and
+signoff/comparator.toml). Together they already exceed the plan's 1800 um2
+for the whole channel, so the area budget is not met.
+
+| csa | comparator |
+|---|---|
+| ![csa layout](doc/csa_layout.png) | ![comparator layout](doc/comparator_layout.png) |
 
 | Port | Direction | Function |
 |---|---|---|
@@ -98,6 +125,7 @@ with its reason, in `signoff/pending`, which CI prints.
 | VBRST, VDUMP | input | reset current and the level that takes it between resets |
 | VBL, VFB, VBIFB | input | baseline, feedback gate and I_FB |
 | VBSF, VBCMP, VBDAC, VBDLY | input | follower, comparator, trim unit and delay bias |
+| VBRAISE | input | gate of the trip raise sinks |
 
 The biases come from the testbench (benches/bias.spice), through reference
 currents into replicas of the pixel devices.
@@ -105,13 +133,16 @@ currents into replicas of the pixel devices.
 ## Use
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk),
-ngspice, xschem, Python 3 with the packages of requirements.txt, and the
-sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is
-signed off.
+ngspice, xschem, Magic, a Python with the klayout module (`PYTHON_EXE`),
+Python 3 with the packages of requirements.txt, and the sign-off command
+`signoff`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
+make layout       # draws the csa and comparator cores into build/layout
 make typical      # netlists the schematics, then runs every bench at tt and prints its figures
 make test         # tests of the trim search
+make crossings    # each block's shortest bench at the crossings of the supply, temperature and passives (outside CI)
+make leakage      # threshold against sensor leakage at -20 and 70 C (outside CI)
 ```
 
 `make check` runs `signoff run` on every configuration in signoff/ and the
@@ -122,3 +153,5 @@ tests, which is what CI (.ci/run) does.
 - doc/design_review.rst: the review of the plan, with the fix and the covering
   test of each finding.
 - doc/failures.rst: design failures met on the way, with cause and fix.
+- doc/corners.rst: the runs at the crossings of the specification's ranges
+  and against sensor leakage.
