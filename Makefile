@@ -72,3 +72,10 @@ check: signoff test
 
 clean:
 	rm -rf build
+
+# model figures of the 8x8 matrix at the typical corner, outside CI
+MODEL_RUN := build/signoff/pixel.sim.model/spec/model/tt
+matrix: netlist layout
+	@mkdir -p build
+	signoff sim signoff/pixel.toml model --corner tt | tee build/matrix.log
+	$(PYTHON) -m model.matrix $(MODEL_RUN)/model_parameters.json --plots doc | tee -a build/matrix.log

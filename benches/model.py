@@ -86,11 +86,13 @@ def fit_csa(folder):
     range1, residual1 = fit.fit_range1([(charge, time, output) for charge, time, output, _ in runs])
     table = read_table(folder / f"csa_r2_{RANGE2_CHARGE}.txt", 3)
     range2, residual2 = fit.fit_range2((RANGE2_CHARGE, table[:, 0], table[:, 1]), range1)
-    follower_gain = fit.fit_follower([(output, follower) for _, _, output, follower in runs])
-    follower_base = float(np.mean([fit.baseline(time, follower) for _, time, _, follower in runs]))
-    small = runs[0]
-    follower_per_electron = (np.max(small[3]) - fit.baseline(small[1], small[3])) / small[0]
-    return range1, range2, follower_gain, follower_base, follower_per_electron, (residual1, residual2)
+    # The follower is taken on the smallest hit, as its gain falls over a
+    # large swing and the threshold lies near the baseline.
+    charge, time, output, follower = runs[0]
+    follower_base = fit.baseline(time, follower)
+    csa_per_electron = (np.max(output) - fit.baseline(time, output)) / charge
+    follower_gain = fit.follower_gain(np.max(follower) - follower_base, csa_per_electron * charge)
+    return range1, range2, follower_gain, follower_base, csa_per_electron, (residual1, residual2)
 
 
 def fit_comparator(folder, log, range1, follower_gain, vdd, vth):
@@ -134,11 +136,11 @@ def main():
 
     # CSA AND FOLLOWER
     run(folder, "csa", deck("* CSA hits for the model fit", header, netlist, root, csa_control()))
-    range1, range2, follower_gain, follower_base, follower_per_electron, residuals = fit_csa(folder)
+    range1, range2, follower_gain, follower_base, csa_per_electron, residuals = fit_csa(folder)
 
     # COMPARATOR AND RESET
-    vth = follower_base + THRESHOLD_E * follower_per_electron
-    target = range1.base + THRESHOLD_E * follower_per_electron / follower_gain
+    vth = follower_base + THRESHOLD_E * csa_per_electron * follower_gain
+    target = range1.base + THRESHOLD_E * csa_per_electron
     control = comparator_control(vdd, vth, target, follower_gain)
     log = run(folder, "comparator", deck("* Comparator trip points and delays for the model fit", header, netlist,
                                          root, control, f"charge=0 range=0 rsten=0 mask=0 code=8 vth={vth:.6f} ramp=0"))
@@ -149,7 +151,7 @@ def main():
     run(folder, "noise", deck("* Output noise for the model", header, netlist, root, NOISE))
     spectrum = read_table(folder / "noise_spectrum.txt", 2)
     frequency, density = spectrum.T
-    enc = noise.enc(frequency, density, follower_per_electron)
+    enc = noise.enc(frequency, density, csa_per_electron * follower_gain)
     rate = noise.crossing_rate(frequency, density)
     coefficients = mismatch.kit_coefficients(models)
     netlist_text = netlist.read_text()

@@ -78,14 +78,12 @@ def fit_range2(run, range1, step=0.05e-9, stop=50e-9):
     return build(result.x), float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_follower(runs):
-    """Follower baseline and small-signal gain from CSA and follower waveforms."""
-    csa = np.concatenate([run[0] for run in runs])
-    follower = np.concatenate([run[1] for run in runs])
-    slope, intercept = np.polyfit(csa, follower, 1)
-    if not 0.3 < slope < 1.2:
-        raise FitError(f"follower gain of {slope:.3f} V/V is not a follower's")
-    return slope
+def follower_gain(follower_excursion, csa_excursion):
+    """Follower gain from the peak excursions of one hit at both ends."""
+    gain = follower_excursion / csa_excursion
+    if not 0.3 < gain < 1.2:
+        raise FitError(f"follower gain of {gain:.3f} V/V is not a follower's")
+    return float(gain)
 
 
 # COMPARATOR AND RESET

@@ -114,12 +114,13 @@ def step_sigma(netlist, coefficients, step, gm_over_id=10.0):
     cells = subcircuits(netlist)
     if "comparator" not in cells:
         raise MismatchError("the netlist has no subcircuit comparator")
-    units = [(value(parameters["l"]), value(parameters["w"]) * value(parameters["l"]) * value(parameters.get("m", "1")))
+    units = [(value(parameters["l"]), value(parameters["w"]) * value(parameters["l"]), value(parameters.get("m", "1")))
              for name, nets, parameters in cells["comparator"]
              if len(nets) >= 5 and nets[1] == "vbdac" and nets[-1] == "sg13_lv_pmos"]
     if not units:
         raise MismatchError("no DAC unit on VBDAC in comparator")
-    longest = max(length for length, area in units)
-    areas = [area for length, area in units if length == longest]
-    unit_sigma = coefficients["pmos"] / math.sqrt(sum(areas) / len(areas) * 1e12)
+    longest = max(length for length, area, count in units)
+    area = sum(area * count for length, area, count in units if length == longest)
+    count = sum(count for length, area, count in units if length == longest)
+    unit_sigma = coefficients["pmos"] / math.sqrt(area / count * 1e12)
     return step * unit_sigma * gm_over_id
