@@ -83,12 +83,12 @@ same):
      - 146.30
      - 147.14
      - 0.57
-     - 74 s
+     - 74 s (wall time of signoff sim)
    * - ss_hot
      - 134.84
      - 132.13
      - 2.01
-     - about 80 s
+     - not timed
 
 The other three corners have not been run yet.
 
