@@ -67,9 +67,10 @@ comparator's fall delay and can come out negative.
 Peak prediction
 ---------------
 
-``signoff sim signoff/pixel.toml model --corner CORNER`` on commit 46ad5b1
-(the ss_hot run on its parent e64683a, whose CSA fit and prediction are the
-same):
+``signoff sim signoff/pixel.toml model --corner CORNER`` on commit 10a8cfb
+gave 0.57 % at tt, 1.56 % at ss_cold and 0.87 % at ff_hot. The earlier runs
+before it, on commit 46ad5b1 (ss_hot on its parent e64683a, whose CSA fit and
+prediction are the same), gave:
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +91,17 @@ same):
      - 2.01
      - not timed
 
-The other three corners have not been run yet.
+Every corner is run by CI in the row model_peak.
+
+Planted fault
+-------------
+
+The planted circuit fault draws the reset delay's MIM 4.5 um square instead
+of 3.2 um (tests/faults/delay_cap_size.patch). On a patched copy of commit
+10a8cfb at tt, the model's fitted reset delay moves from 15.0 ns to 22.8 ns,
+while the peak prediction stays at 0.57 %. The row recovery_comparator
+catches it, because the comparator is then low 62.1 ns after the 10 ke- hit
+(limit 60 ns).
 
 Matrix figures
 --------------
