@@ -72,3 +72,11 @@ check: signoff test
 
 clean:
 	rm -rf build
+
+# configuration logic: testbench and reset test, then the routed block
+.PHONY: logic flow
+logic:
+	sh benches/logic.sh
+
+flow:
+	$(PYTHON) benches/flow.py
