@@ -1,4 +1,3 @@
-# Worst setup and hold slack at each library corner, and antenna violations, of the routed block.
 set results $::env(FLOW_RESULTS)
 
 define_corners slow fast

@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs the configuration logic testbench in Icarus Verilog and prints its figures.
 set -eu
 
 root=$(pwd)
