@@ -24,6 +24,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # Liberty's fanout limit of 8 binds the tree, its leaves and its root alike.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
 
