@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlist layout typical crossings leakage test signoff check clean
+.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow
 
 all: netlist
 
@@ -79,3 +79,10 @@ matrix: netlist layout
 	@mkdir -p build
 	signoff sim signoff/pixel.toml model --corner tt | tee build/matrix.log
 	$(PYTHON) -m model.matrix $(MODEL_RUN)/model_parameters.json --plots doc | tee -a build/matrix.log
+
+# configuration logic: testbench and reset test, then the routed block
+logic:
+	sh benches/logic.sh
+
+flow:
+	$(PYTHON) benches/flow.py
