@@ -77,8 +77,9 @@ clean:
 MODEL_RUN := build/signoff/pixel.sim.model/spec/model/tt
 matrix: netlist layout
 	@mkdir -p build
-	signoff sim signoff/pixel.toml model --corner tt | tee build/matrix.log
-	$(PYTHON) -m model.matrix $(MODEL_RUN)/model_parameters.json --plots doc | tee -a build/matrix.log
+	signoff sim signoff/pixel.toml model --corner tt > build/matrix.log
+	$(PYTHON) -m model.matrix $(MODEL_RUN)/model_parameters.json --plots doc >> build/matrix.log
+	@cat build/matrix.log
 
 # configuration logic: testbench and reset test, then the routed block
 logic:
