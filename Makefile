@@ -1,5 +1,5 @@
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 CELLS := csa elbias follower comparator comparator_logic resetdelay
@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow
+.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow datasheet-plots
 
 all: netlist
 
@@ -87,3 +87,9 @@ logic:
 
 flow:
 	$(PYTHON) benches/flow.py
+
+# the datasheet's waveform, trim and walk plots from one run at tt, outside CI
+WAVES_RUN := build/signoff/crossings.sim.waves/spec/waves/tt
+datasheet-plots: netlist layout
+	signoff sim benches/crossings.toml waves --corner tt
+	$(PYTHON) doc/plots.py $(WAVES_RUN) doc

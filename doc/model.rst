@@ -212,10 +212,21 @@ Known gaps
   half the 306 to 328 e- rms that the trim bench measures at ss_cold and
   ss_hot. Only the pair, its loads, the follower device and the feedback
   device and its source are counted, each with a weight of one, so the
-  model's trimmed spread is optimistic.
-- The model does not fire hits of 1.2 ke- and under at a 1.0 ke- threshold,
-  because the weak pull takes them back under the trip point before the
-  decision charge is reached. This has not been checked against the
-  transistors.
+  model's S-curve before trim is too narrow and its trimmed spread is
+  optimistic. We tried weighting 30 device groups by the simulated shift of
+  the DC trip point for a small shift of each group's threshold, at tt. With
+  29 groups it gave about 266 e- rms, led by the second-stage mirror, the
+  pair loads, the feedback device and the input pair, but the sweep of the
+  CSA input group did not converge and a 5 mV shift moved the DAC's largest
+  group out of its sweep, so that weighting is not part of the model yet.
+- Hits of 1.2 ke- and under do not fire at a 1.0 ke- threshold in the model.
+  A hand-run channel deck at tt (threshold placed by the threshold bench
+  code at 1.0 ke-, range 1, reset on, code 8) agrees: 1.0, 1.1 and 1.2 ke-
+  hits do not fire, and 1.5 and 2.0 ke- hits fire 24.05 and 17.44 ns after
+  the charge arrives, against 28.82 and 17.54 ns in the model. The
+  comparator core's output lags like a leaky integrator and keeps rising
+  after the overdrive turns negative, while the model's decision integral
+  restarts at once, which is why the model fires the 1.5 ke- hit 4.8 ns
+  late.
 - The range-2 fit leaves a residual of about 6 % of the peak, since the
   range-2 response overshoots and two real poles cannot follow it.

@@ -1,0 +1,309 @@
+Pixel front-end channel, IHP SG13G2, 1.2 V
+==========================================
+
+The channel integrates a hit on a 150 fF collection electrode in a
+folded-cascode CSA, buffers it with a PMOS source follower and compares it
+with a global threshold through a comparator whose threshold has a 4-bit
+trim. The comparator's output (HIT) also starts an asynchronous reset: about
+15 ns after HIT rises a 45 nA current discharges the feedback capacitor at a
+fixed slope, and it is steered away again once HIT falls. A weak 3 nA
+current sets the baseline between hits and carries the sensor's leakage. No
+clock reaches the pixel. Seven configuration bits a pixel (TRIM[3:0], RANGE,
+RSTEN, MASK) are written through a shift chain across the 8x8 matrix.
+
+Each figure below is marked by where it comes from:
+
+- schematic: every cell on its schematic, ``signoff sim signoff/pixel.toml
+  BENCH --corner tt --schematic`` on commit 47ec1e5;
+- extracted: the csa and comparator cores extracted from their layouts by
+  Magic, the other cells on their schematics, from the CI run of commit
+  47ec1e5 (``signoff run signoff/pixel.toml``), which covers tt, ss and ff at
+  1.08 and 1.32 V, -20 and 70 C;
+- model: the Python model of the channel, fitted on transistor runs at the
+  same corner (Channel model).
+
+Ranges
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - RANGE
+     - Feedback
+     - Charge
+     - Gain at the CSA output, tt (extracted)
+     - Worst corner (extracted)
+   * - 1
+     - low
+     - Cf1
+     - 1 to 10 ke-
+     - 29.3 uV/e-
+     - 27.0 uV/e- (ss_hot), limit at least 25
+   * - 2
+     - high
+     - Cf1 and Cf2
+     - up to 20 ke-
+     - 14.1 uV/e- (0.482 of range 1)
+     - ratio 0.479 (ff_cold), limits 0.45 to 0.55
+
+.. image:: datasheet_csa.png
+
+The CSA output of 1 to 20 ke- hits in both ranges with the reset running at
+a 1.0 ke- range-1 threshold (extracted, tt, ``make datasheet-plots`` on
+commit 1408834). The same VTH places the range-2 threshold near 2 ke-.
+
+Electrical figures
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt schematic
+     - tt extracted
+     - Worst, extracted (corner)
+   * - Range-1 gain, 5 ke-
+     - at least 25 uV/e-
+     - 33.4
+     - 29.3
+     - 27.0 (ss_hot)
+   * - Range-2 over range-1 gain
+     - 0.45 to 0.55
+     - 0.472
+     - 0.482
+     - 0.479 (ff_cold)
+   * - ENC, range 1, reset off (from .noise)
+     - at most 180 e- rms
+     - 130
+     - 130
+     - 139 (ss_hot)
+   * - Comparator low after a 10 ke- range-1 hit
+     - at most 60 ns
+     - 53.7
+     - 54.8
+     - 58.1 (ss_cold)
+   * - CSA output from baseline 60 ns after that hit
+     - at most 1000 e-
+     - 177
+     - 56
+     - 171 (ss_hot)
+   * - Loop phase margin, range 1 and range 2
+     - at least 50 deg
+     - 76.4, 61.9
+     - 77.5, 62.7
+     - 76.0, 60.3 (ss_cold)
+   * - Start-up from either rail, reset defaults
+     - at most 20 us
+     - 6.02
+     - 6.02
+     - 6.98 (ss_cold)
+   * - Power at rest
+     - at most 50 uW (tt)
+     - 45.8
+     - 45.8
+     - tt only
+   * - Hot pixel, masked with RSTEN low
+     - at most 50 uW (tt)
+     - 44.2
+     - 44.4
+     - tt only
+   * - Time walk, 2 to 10 ke- at 1.0 ke- (stretch)
+     - at most 12 ns
+     - 8.1
+     - 9.5
+     - 10.5 (ss_hot)
+   * - Peak nonlinearity, 10 ke- range 1 and 20 ke- range 2
+     - at most 10 %
+     - 2.9
+     - 3.3
+     - 4.5 (ss_cold)
+   * - Missed hits, 1.5 to 10 ke- range 1, 5 and 20 ke- range 2
+     - 0
+     - 0
+     - 0
+     - 0 (every corner)
+   * - Missed hits, 1 to 10 ke- range 1, 2 to 20 ke- range 2
+     - 0
+     - 0
+     - 0
+     - tt only
+
+A hit is missed unless HIT rises exactly once and the CSA output is back
+within 1 ke- of its baseline 60 ns (range 1) or 100 ns (range 2) after the
+charge arrives. At 1.32 V the power at rest rises to 51.6 uW (ff, -20 C) and
+54.6 uW (ff, 70 C) with wcs resistors (Crossings and leakage).
+
+Threshold and trim
+------------------
+
+The global VTH sets the threshold of the matrix. Each pixel's TRIM code adds
+R times an odd number of DAC units at the comparator's sources, about 144 e-
+a code at tt, and codes 7 and 8 sit half a step either side of no offset.
+
+.. image:: datasheet_trim.png
+
+Threshold against the trim code on the mismatch-free channel with VTH placed
+for 1.0 ke- at code 8 (extracted, tt, the same run as the CSA plot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold (extracted)
+     - ss_hot (extracted)
+   * - Untrimmed spread, 40 mismatch samples
+     - 328 e- rms
+     - 306 e- rms
+   * - Worst trimmed error from 1.0 ke-
+     - 75 e-
+     - 85 e-
+   * - Codes used
+     - 3 to 11
+     - 4 to 11
+   * - Samples within 150 e- (limit 38 of 40)
+     - 40 of 40
+     - 40 of 40
+
+.. image:: model_scurves.png
+
+S-curves of the 8x8 matrix at a 1.0 ke- threshold before and after trim
+(model, tt, ``make matrix``; Channel model gives the run). The model's
+untrimmed spread is REPLACE_MODEL_SPREAD against the 306 to 328 e- rms of the
+transistor samples above.
+
+Timing
+------
+
+.. image:: datasheet_walk.png
+
+HIT's delay after the charge arrives against the charge, range 1 at a 1.0 ke-
+threshold and range 2 at the same VTH (extracted, tt, the same run as the CSA
+plot). The model's time walk over 1 to 20 ke- is in Channel model.
+
+The reset starts 15.0 ns after HIT rises at tt, and 14.9 to 15.4 ns over
+the corners (recovery bench, extracted). The 10 ke- range-1 hit lands
+between -468 e- (ss_cold) and +11 e- (ff_cold) of its baseline. While the reset runs, the trip point is raised by 55 mV
+at the pair's sources in range 1 and 22 mV in range 2, so the reset stops
+early by the charge that still flows after the comparator falls.
+
+Sensor leakage
+--------------
+
+Leakage leaves the input through the weak feedback, so the baseline rises and
+the threshold falls with it. With VTH placed at 1.0 ke- at 100 pA, the
+threshold is 490 e- at -20 C and 288 e- at 70 C at 1.5 nA, half of I_FB
+(extracted, tt, Crossings and leakage). A uniform shift is taken up by the
+global VTH.
+
+Configuration
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - shift clock, 50 ns period
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - load
+     - input
+     - copies the shift chain into the shadow latches while high
+   * - sdi
+     - input
+     - serial data into pixel 0
+   * - sdo
+     - output
+     - serial data out of pixel 63, for read-back
+   * - trim, range, rsten, mask
+     - output
+     - each pixel's seven bits from its shadow latches
+
+Each pixel has a shift stage of seven flip-flops and a shadow stage of seven
+latches. The chain runs from sdi through pixels 0 to 63 to sdo. A
+configuration is written as follows:
+
+1. Hold load low and shift 448 bits into sdi on the rising edges of clk,
+   starting with pixel 63 and, within each pixel, in the order MASK, RSTEN,
+   RANGE, TRIM[3], TRIM[2], TRIM[1], TRIM[0].
+2. Stop clk, then pulse load high. The shadows take the chain, and the pixels
+   take their new bits.
+3. To read back, shift 448 more bits. sdo returns the chain as written, and
+   the shadows keep their bits while load stays low.
+
+The asynchronous reset clears the shift stage and loads every shadow with its
+defaults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Default
+     - Meaning
+   * - TRIM[3:0]
+     - 8
+     - threshold half a step over no offset
+   * - RANGE
+     - 0
+     - range 1
+   * - RSTEN
+     - 1
+     - reset enabled, so the channel reaches its rest point at power-up
+   * - MASK
+     - 1
+     - HIT held low
+
+A hot pixel is written masked with RSTEN low. Its comparator then parks at a
+rail and the channel draws 44.4 uW at tt (extracted), within the power limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Self-checking bench failures
+     - 0
+     - REPLACE_LOGIC
+   * - Outputs unknown after reset
+     - 0
+     - REPLACE_RESET
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - REPLACE_SETUP
+   * - Worst hold slack
+     - at least 0 ns
+     - REPLACE_HOLD
+   * - Routing and antenna violations
+     - 0
+     - REPLACE_ROUTE
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core
+     - Area
+   * - csa (amplifier, Cf1 and Cf2 as MIM units, range and reset switches)
+     - 828.6 um2
+   * - comparator (pair, rppd resistors, DAC array, raise and hold sources)
+     - 2260.6 um2
+   * - configuration register, 8x8 matrix, routed
+     - REPLACE_LOGIC_AREA
+
+The two analog cores already exceed the plan's 1800 um2 for the whole
+channel, so the channel does not fit the area budget yet.
+
+.. image:: csa_layout.png
+
+.. image:: comparator_layout.png
+
+.. image:: logic_layout.png
