@@ -170,8 +170,9 @@ for 1.0 ke- at code 8 (extracted, tt, the same run as the CSA plot).
 
 S-curves of the 8x8 matrix at a 1.0 ke- threshold before and after trim
 (model, tt, ``make matrix``; Channel model gives the run). The model's
-untrimmed spread is REPLACE_MODEL_SPREAD against the 306 to 328 e- rms of the
-transistor samples above.
+untrimmed spread is 145 e- rms against the 306 to 328 e- rms of the
+transistor samples above, so its S-curve before trim is too narrow
+(Channel model, Known gaps).
 
 Timing
 ------
@@ -270,10 +271,10 @@ rail and the channel draws 44.4 uW at tt (extracted), within the power limit.
      - Value
    * - Self-checking bench failures
      - 0
-     - REPLACE_LOGIC
+     - 0
    * - Outputs unknown after reset
      - 0
-     - REPLACE_RESET
+     - 0
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
      - REPLACE_SETUP
@@ -297,7 +298,7 @@ Layout
    * - comparator (pair, rppd resistors, DAC array, raise and hold sources)
      - 2260.6 um2
    * - configuration register, 8x8 matrix, routed
-     - REPLACE_LOGIC_AREA
+     - 53,790 um2 core, about 840 um2 a pixel
 
 The two analog cores already exceed the plan's 1800 um2 for the whole
 channel, so the channel does not fit the area budget yet.
