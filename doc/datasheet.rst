@@ -20,7 +20,9 @@ Each figure below is marked by where it comes from:
   47ec1e5 (``signoff run signoff/pixel.toml``), which covers tt, ss and ff at
   1.08 and 1.32 V, -20 and 70 C;
 - model: the Python model of the channel, fitted on transistor runs at the
-  same corner (Channel model).
+  same corner (Channel model). Its 5 ke- range-1 peak lies within 0.57 % of
+  the transistors' at tt and within 2.01 % at every corner (worst ss_hot,
+  limit 5 %, CI run of commit 0f0e6a6).
 
 Ranges
 ------
@@ -263,6 +265,13 @@ defaults:
 A hot pixel is written masked with RSTEN low. Its comparator then parks at a
 rail and the channel draws 44.4 uW at tt (extracted), within the power limit.
 
+The register's figures come from the CI run of commit 0f0e6a6: the
+self-checking bench in Icarus around a reference model (970 checks of all
+zeros, all ones, walking ones, hot pixels and 24 random patterns, every
+pixel's outputs after each LOAD and sdo on every shift), the reset test, and
+the kit's stock OpenROAD flow at a 50 ns clock with its slow and fast corners
+and a 5% derate, routed.
+
 .. list-table::
    :header-rows: 1
 
@@ -277,13 +286,13 @@ rail and the channel draws 44.4 uW at tt (extracted), within the power limit.
      - 0
    * - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - REPLACE_SETUP
+     - 16.87 ns
    * - Worst hold slack
      - at least 0 ns
-     - REPLACE_HOLD
+     - 0.103 ns
    * - Routing and antenna violations
      - 0
-     - REPLACE_ROUTE
+     - 0
 
 Layout
 ------

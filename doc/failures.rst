@@ -376,3 +376,12 @@ ran through, and so did the trapezoidal method. The kit's MIM model puts
 filter is now a 5u/4u PMOS capacitor (about 240 fF at VSG 0.6 to 0.9 V) with
 its gate on SRC2, and the start-up bench then rests at ss_bcs_hot (6.15 us)
 and on the schematic at tt (6.02 us).
+
+Shadow latches mapped without their reset
+-----------------------------------------
+
+Read through the slang front end in synthesis, the shadow latches of the
+configuration register came out as plain latches with the reset folded into
+their enable and data, which can race when the reset is released. Read by
+Yosys's own Verilog reader they map to the kit's latches with a reset input
+(dlhrq), and the flow now uses that reader.

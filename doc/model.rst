@@ -67,31 +67,28 @@ comparator's fall delay and can come out negative.
 Peak prediction
 ---------------
 
-``signoff sim signoff/pixel.toml model --corner CORNER`` on commit 10a8cfb
-gave 0.57 % at tt, 1.56 % at ss_cold and 0.87 % at ff_hot. The earlier runs
-before it, on commit 46ad5b1 (ss_hot on its parent e64683a, whose CSA fit and
-prediction are the same), gave:
+The CI run of commit 0f0e6a6 (``signoff run signoff/pixel.toml``, row
+model_peak) gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Simulated 5 ke- peak (mV)
-     - Predicted (mV)
      - Error (%)
-     - Time
    * - tt
-     - 146.30
-     - 147.14
      - 0.57
-     - 74 s (wall time of signoff sim)
+   * - ss_cold
+     - 1.56
    * - ss_hot
-     - 134.84
-     - 132.13
      - 2.01
-     - not timed
+   * - ff_cold
+     - 1.37
+   * - ff_hot
+     - 0.87
 
-Every corner is run by CI in the row model_peak.
+At tt the simulated 5 ke- peak is 146.30 mV and the prediction 147.14 mV
+(``signoff sim signoff/pixel.toml model --corner tt`` on commit 46ad5b1,
+74 s of wall time), and at ss_hot 134.84 mV against 132.13 mV.
 
 Planted fault
 -------------

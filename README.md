@@ -51,8 +51,10 @@ at 1.08 V and 1.32 V, -20 C and 70 C, on the extracted cores.
   --schematic` on commit 47ec1e5.
 - Extracted and worst-corner columns: the CI run of commit 47ec1e5 (.ci/run
   in a fresh clone with an empty HOME, `signoff run` on every configuration,
-  975 s on this machine's 2 cores). It ended SIGNOFF PASS for both cores and
-  SIGNOFF OPEN for the channel, open only on the rows of signoff/pending.
+  975 s on this machine's 2 cores), and for the model, logic and flow rows
+  the CI run of commit 0f0e6a6 (962 s), whose analog circuits are the same.
+  The run of 0f0e6a6 ended SIGNOFF PASS for both cores and for the channel,
+  with every row met and the three planted faults of the channel caught.
 
 | Row | Limit | tt schematic | tt extracted | Worst (corner) | Margin |
 |---|---|---|---|---|---|
@@ -76,6 +78,12 @@ at 1.08 V and 1.32 V, -20 C and 70 C, on the extracted cores.
 | Hot pixel, masked with RSTEN low (own) | at most 50 uW | 44.2 | 44.4 | tt only | 5.6 uW |
 | 1.5 ke- dip case 2 us after a long HOLD fires once (own) | exactly 1 | | | 1 (ss_cold only) | |
 | Hold switch gate while that hit waits (own) | -0.3 to 0.2 V | | | -2.0 mV (ss_cold only) | |
+| Model's 5 ke- range-1 peak against the transistors | at most 5 % | | 0.57 | 2.01 (ss_hot) | 3.0 % |
+| Configuration logic, self-checking bench failures | 0 | | 0 | RTL, no corner | |
+| Configuration logic, outputs unknown after reset | 0 | | 0 | RTL, no corner | |
+| Routed configuration logic, setup slack | at least 0 ns | | 16.87 | slow and fast, 5% derate | 16.87 ns |
+| Routed configuration logic, hold slack | at least 0 ns | | 0.103 | slow and fast, 5% derate | 0.103 ns |
+| Routed configuration logic, routing and antenna violations | 0 | | 0 | | |
 
 The trim rows take 40 samples at ss_cold and at ss_hot. Every sample trims to
 within 85 e- of 1.0 ke-, with codes 3 to 11 at ss_cold and 4 to 11 at
@@ -83,12 +91,11 @@ ss_hot. The untrimmed threshold has a spread of 328 e- rms at ss_cold and
 306 e- rms at ss_hot. The first sample of each corner places VTH on the
 mismatch-free channel and the other samples reuse that placement.
 
-The model, the configuration logic and its flow are not built yet, so their
-rows (model_peak, logic_bench, logic_reset, flow_setup, flow_hold,
-flow_violations) have no figure. They and the other parts not built yet are
-listed, with their reasons, in `signoff/pending`, which CI prints. The
-channel's behaviour at the crossings of supply, temperature and passives and
-against sensor leakage is recorded in doc/corners.rst.
+Nothing stands in `signoff/pending`. The stretch goal of 120 e- rms ENC is
+missed at every corner but ff_cold. The channel's behaviour at the crossings
+of supply, temperature and passives and against sensor leakage is recorded
+in doc/corners.rst, the model's matrix figures in doc/model.rst, and both
+ranges in the datasheet (doc/datasheet.rst).
 
 ## Blocks
 
@@ -127,20 +134,34 @@ for the whole channel, so the area budget is not met.
 | VBSF, VBCMP, VBDAC, VBDLY | input | follower, comparator, trim unit and delay bias |
 | VBRAISE | input | gate of the trip raise sinks |
 
+The configuration register of the 8x8 matrix (rtl/pixel_config.sv and
+rtl/config_matrix.sv) holds each pixel's seven bits in a shift stage and a
+shadow stage of latches. The chain runs from sdi through the 64 pixels to
+sdo, LOAD copies it into the shadows, and the asynchronous reset loads TRIM
+8, range 1, RSTEN high and MASK high. Routed through the kit's stock OpenROAD
+flow (flow/) its core is 53,790 um2, about 840 um2 a pixel against the
+plan's 800 um2. The Python model of the channel (model/) takes its
+parameters from transistor runs at each corner.
+
 The biases come from the testbench (benches/bias.spice), through reference
 currents into replicas of the pixel devices.
 
 ## Use
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk),
-ngspice, xschem, Magic, a Python with the klayout module (`PYTHON_EXE`),
-Python 3 with the packages of requirements.txt, and the sign-off command
-`signoff`. Only a run whose last line is SIGNOFF PASS is signed off.
+ngspice, xschem, Magic, Icarus Verilog, Yosys and OpenROAD with
+OpenROAD-flow-scripts (`FLOW_HOME`), a Python with the klayout module
+(`PYTHON_EXE`), Python 3 with the packages of requirements.txt, and the
+sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off.
 
 ```
 make layout       # draws the csa and comparator cores into build/layout
 make typical      # netlists the schematics, then runs every bench at tt and prints its figures
-make test         # tests of the trim search
+make test         # tests of the trim search, the model, the flow's report reader and the plots
+make logic        # self-checking bench and reset test of the configuration register
+make flow         # the configuration register through the stock OpenROAD flow
+make matrix       # model figures of the 8x8 matrix at tt (outside CI)
+make datasheet-plots  # the datasheet's waveform, trim and walk plots (outside CI)
 make crossings    # each block's shortest bench at the crossings of the supply, temperature and passives (outside CI)
 make leakage      # threshold against sensor leakage at -20 and 70 C (outside CI)
 ```
@@ -155,3 +176,7 @@ tests, which is what CI (.ci/run) does.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/corners.rst: the runs at the crossings of the specification's ranges
   and against sensor leakage.
+- doc/datasheet.rst: the datasheet of both ranges, with the configuration
+  sequence and the reset defaults.
+- doc/model.rst: the channel model, its fit, its matrix figures and its
+  known gaps.
