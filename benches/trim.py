@@ -4,8 +4,11 @@ import hashlib
 import os
 import pathlib
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from model import spice  # noqa: E402
 
 TARGET_E = 1000.0
 WINDOW_E = 150.0
@@ -137,38 +140,24 @@ def plain_header(text):
 
 
 def deck(header, netlist, root, control):
-    includes = [header, netlist] + [root / name for name in (
-        "benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
-        "spice/channel.spice", "benches/fixture.spice")]
-    lines = ["* Threshold trim search"] + [f".include {path}" for path in includes]
-    lines += [".param charge=5000 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0",
-              ".control", control, ".endc", ".end", ""]
-    return "\n".join(lines)
+    return spice.deck("* Threshold trim search", header, netlist, root, control,
+                      parameters="charge=5000 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0")
 
 
 def run(folder, name, text):
-    path = folder / f"{name}.spice"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise SearchError(f"ngspice stopped with exit code {done.returncode} in {name}")
-    check_log(output)
-    return output
+    try:
+        return spice.run(folder, name, text)
+    except spice.SimulationError as error:
+        raise SearchError(str(error)) from error
 
 
 # MEASUREMENT
 def check_log(text):
     """Refuse a run whose operating point fell back to a transient or whose measure failed."""
-    if re.search(r"(?i)transient op", text):
-        raise SearchError("an operating point converged only by the transient fallback")
-    failed = re.search(r"(?im)^.*(meas\w*.*failed|error.*measure|no such vector).*$", text)
-    if failed:
-        raise SearchError(f"a measure found nothing: {failed[0].strip()}")
-    stopped = re.search(r"(?im)^\s*error[: ].*$", text)
-    if stopped:
-        raise SearchError(f"ngspice reported: {stopped[0].strip()}")
+    try:
+        spice.check_log(text, "the search")
+    except spice.SimulationError as error:
+        raise SearchError(str(error)) from error
 
 
 def parse_calibration(text):

@@ -1,16 +1,4 @@
-import importlib.util
-
 import pytest
-
-from conftest import ROOT
-
-
-@pytest.fixture(scope="module")
-def flow():
-    spec = importlib.util.spec_from_file_location("flow", ROOT / "benches" / "flow.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def timing(setup_slow, hold_slow, setup_fast, hold_fast, antennas=0):
