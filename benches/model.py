@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from model import channel, fit, mismatch, noise  # noqa: E402
-from model.spice import SimulationError, deck, read_table, read_values, run  # noqa: E402
+from model.spice import SimulationError, deck, models_folder, read_table, read_values, run  # noqa: E402
 
 FIT_CHARGES = (2000, 20000)  # range 1, the 5 ke- hit is kept out of every fit
 RANGE2_CHARGE = 10000
@@ -132,7 +132,7 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech/ngspice/models"
+    models = models_folder(header.read_text())
 
     # CSA AND FOLLOWER
     run(folder, "csa", deck("* CSA hits for the model fit", header, netlist, root, csa_control()))

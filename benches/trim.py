@@ -15,7 +15,7 @@ WINDOW_E = 150.0
 CODES = tuple(range(16))
 ZERO_CODES = (7, 8)  # half a step either side of no DAC offset
 CALIBRATION_E = 5000.0
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = spice.NUMBER
 
 
 class SearchError(Exception):
@@ -269,9 +269,7 @@ def read_placed(path):
 
 def placed_vth(folder, header, netlist, root):
     plain = plain_header(header.read_text())
-    benches = [(root / name).read_text() for name in (
-        "benches/sensor.spice", "benches/bias.spice", "benches/settings.spice",
-        "spice/channel.spice", "benches/fixture.spice")]
+    benches = [(root / name).read_text() for name in spice.FIXTURE]
     key = placement_key(plain, netlist.read_text(), benches + [MIDDLE, CALIBRATE, PLACE])
     shared = folder.parent / f"placement-{key}"
     with open(folder.parent / f"placement-{key}.lock", "w") as lock:

@@ -15,15 +15,20 @@ class PlotError(Exception):
 
 
 # READING THE WAVES RUN
-def trim_transfer(text):
-    """Threshold in electrons of each of the 16 codes, from lines 'trim code N: X e-'."""
-    found = {}
+def figure_lines(text, prefix, pattern):
+    """Matches of every log line that starts with the prefix; any other form fails."""
     for line in text.splitlines():
-        if line.startswith("trim code"):
-            match = re.fullmatch(rf"trim code (\d+): ({NUMBER}) e-\s*", line)
+        if line.startswith(prefix):
+            match = re.fullmatch(pattern, line)
             if not match:
                 raise PlotError(f"unreadable line: {line!r}")
-            found[int(match[1])] = float(match[2])
+            yield match
+
+
+def trim_transfer(text):
+    """Threshold in electrons of each of the 16 codes, from lines 'trim code N: X e-'."""
+    found = {int(match[1]): float(match[2])
+             for match in figure_lines(text, "trim code", rf"trim code (\d+): ({NUMBER}) e-\s*")}
     missing = [code for code in CODES if code not in found]
     if missing:
         raise PlotError(f"no threshold for codes {missing}")
@@ -33,12 +38,8 @@ def trim_transfer(text):
 def walk(text):
     """HIT's delay after the charge arrives, {range: [(charge, ns)]}, from lines 'walk range R charge Q: T ns'."""
     found = {}
-    for line in text.splitlines():
-        if line.startswith("walk range"):
-            match = re.fullmatch(rf"walk range ([01]) charge (\d+): ({NUMBER}) ns\s*", line)
-            if not match:
-                raise PlotError(f"unreadable line: {line!r}")
-            found.setdefault(int(match[1]), []).append((int(match[2]), float(match[3])))
+    for match in figure_lines(text, "walk range", rf"walk range ([01]) charge (\d+): ({NUMBER}) ns\s*"):
+        found.setdefault(int(match[1]), []).append((int(match[2]), float(match[3])))
     if sorted(found) != [0, 1]:
         raise PlotError("the time walk of both ranges is not in the log")
     return {key: sorted(points) for key, points in found.items()}

@@ -49,6 +49,14 @@ def check_log(text, name="the run"):
         raise SimulationError(f"ngspice reported in {name}: {stopped[0].strip()}")
 
 
+def models_folder(header_text):
+    """The kit's ngspice model folder, where the header's first .lib lies."""
+    match = re.search(r"(?im)^\.lib\s+(\S+)\s", header_text)
+    if not match:
+        raise SimulationError("the header names no model library")
+    return pathlib.Path(match[1]).parent
+
+
 # OUTPUTS
 def read_table(path, columns):
     """A wrdata file written with one scale and vector names: time (or

@@ -201,3 +201,13 @@ def test_simulator_that_stops_fails(tmp_path):
         spice.run(tmp_path, "deck", "* empty\n.end\n", ngspice="false")
     with pytest.raises(spice.SimulationError):
         spice.run(tmp_path, "deck", "* empty\n.end\n", ngspice=str(tmp_path / "nokit-ngspice"))
+
+
+def test_models_folder_is_where_the_header_library_lies():
+    header = "* tt\n.lib /kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
+    assert spice.models_folder(header) == pathlib.Path("/kit/libs.tech/ngspice/models")
+
+
+def test_header_without_a_library_fails():
+    with pytest.raises(spice.SimulationError):
+        spice.models_folder("* tt\n.temp 27\n.param vdd=1.2\n")
