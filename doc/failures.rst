@@ -385,3 +385,32 @@ configuration register came out as plain latches with the reset folded into
 their enable and data, which can race when the reset is released. Read by
 Yosys's own Verilog reader they map to the kit's latches with a reset input
 (dlhrq), and the flow now uses that reader.
+
+Model sweep read the wrong kit
+------------------------------
+
+The first `make matrix` stopped in its sensitivity step, because the shell of
+this machine sets PDK to another kit and the script looked for the kit's
+ngspice init under that name. The Makefile now sets PDK to ihp-sg13g2 over
+the environment, and the model bench takes the kit's model folder from the
+sign-off header instead of from PDK.
+
+Threshold spread by device sensitivity did not converge
+-------------------------------------------------------
+
+Weighting the model's threshold spread by each device group's simulated
+sensitivity (a small threshold shift on the group, then the DC trip point
+again) failed twice at tt. A 5 mV shift moved the trip point of the DAC's
+largest group out of its sweep, and with 1 mV the sweep of the CSA input
+group found no trip point and a later operating point converged only by the
+transient fallback, which the script refuses. The model keeps its unit
+weights, with the gap stated in Channel model, Known gaps.
+
+Datasheet bench wrote no waveforms
+----------------------------------
+
+The first run of the datasheet's waveform bench wrote every hit into one
+file, because ngspice read `$range.txt` as a variable named `range.txt`, and
+its range-2 walk stopped on 1.5 and 2 ke- hits, which lie under the range-2
+threshold that the range-1 VTH gives (about 2 ke-). The files are now named
+`csa_r$range`, and the range-2 walk starts at 3 ke-.
