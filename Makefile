@@ -5,12 +5,12 @@ export PDK_ROOT PDK
 CELLS := csa elbias follower comparator comparator_logic resetdelay
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow datasheet-plots
+.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow datasheet-plots $(CONFIGS:%=signoff-%)
 
 all: netlist
 
@@ -27,9 +27,10 @@ build/netlist/%.spice: xschem/%.sch
 
 # Each script draws one core from the kit's generators and writes its GDS
 # here. A layout/CELL.fix.py next to it mends the GDS where Magic cannot,
-# with the Python that has the klayout module.
+# with the Python that has the klayout module. layout/draw.tcl holds the
+# drawing helpers that the scripts source.
 .SECONDEXPANSION:
-build/layout/%.gds: layout/%.tcl $$(wildcard layout/%.fix.py)
+build/layout/%.gds: layout/%.tcl $$(wildcard layout/%.fix.py) $(wildcard layout/draw.tcl)
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
@@ -38,14 +39,14 @@ build/layout/%.gds: layout/%.tcl $$(wildcard layout/%.fix.py)
 
 # whole channel at the typical corner, every bench with its figures
 TYPICAL := gain noise recovery loop startup power walk hits sweep
-typical: netlist
+typical: netlist layout
 	@for bench in $(TYPICAL); do signoff sim signoff/pixel.toml $$bench --corner tt || exit 1; done
 
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside CI; a failed run is logged and the sweep goes on
 CROSSING_CORNERS := ss_high_cold ff_low_hot ff_wcs_cold ff_wcs_hot ss_bcs_cold ss_bcs_hot
 CROSSING_BENCHES := csa_core comparator_core gain loop noise recovery startup power
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build
 	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossing.out 2>&1 \
@@ -53,7 +54,7 @@ crossings: netlist
 	  done; done | tee build/crossings.log
 
 # threshold against sensor leakage at both temperature ends, outside CI
-leakage: netlist
+leakage: netlist layout
 	@mkdir -p build
 	@for corner in tt_cold tt_hot; do \
 	  signoff sim benches/crossings.toml leakage --corner $$corner > build/leakage.out 2>&1 \
@@ -63,10 +64,14 @@ leakage: netlist
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole
+# every configuration in signoff/, whole, side by side so that the drawn
+# cores' runs overlap the channel's; each run's output is printed as one block
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 signoff: netlist layout
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 check: signoff test
 

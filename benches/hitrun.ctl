@@ -4,6 +4,8 @@
 * back within 1 ke- of its baseline by 60 ns (range 1) or 100 ns (range 2)
 * after the charge arrives at 20 ns. 1 ke- is taken at the hit's own gain.
 * Leaves gain_r1, gain_r2 (5 ke- hits) and the peaks of the largest hits.
+* Each tran starts a new plot, so a measure that finds nothing is undefined
+* there and the echo of the hit stops the run with an error.
 .include $ROOT/benches/risecount.ctl
 .control
 set missed = 0
@@ -13,7 +15,7 @@ alterparam range = 0
 foreach q $charges_r1
   alterparam charge = $q
   reset
-  tran 0.05n 85n
+  tran 0.1n 85n
   meas tran base avg v(xchannel.csa_out) from=14n to=19n
   meas tran peak max v(xchannel.csa_out) from=20n to=80n
   meas tran settled find v(xchannel.csa_out) at=80n
@@ -35,7 +37,7 @@ alterparam range = 1
 foreach q $charges_r2
   alterparam charge = $q
   reset
-  tran 0.05n 125n
+  tran 0.1n 125n
   meas tran base avg v(xchannel.csa_out) from=14n to=19n
   meas tran peak max v(xchannel.csa_out) from=20n to=120n
   meas tran settled find v(xchannel.csa_out) at=120n

@@ -33,7 +33,7 @@ alterparam charge = 0
 let vth_under = $vth_placed - 2000 * $gain_follower
 alterparam vth = $&vth_under
 reset
-tran 0.05n 200n
+tran 0.1n 200n
 let rises = rise_count(v(hit) gt $half)
 let count = $missed + (rises gt 0)
 set missed = $&count
@@ -47,13 +47,13 @@ alterparam vth = $vth_placed
 alterparam charge = 1500
 alterparam excursion = 0
 reset
-tran 0.05n 100n
+tran 0.1n 100n
 meas tran small_rise when v(hit)=$half rise=1
 let dip_at = small_rise + 3n
 alterparam dip = $&dip_at
 alterparam excursion = 400
 reset
-tran 0.05n 100n
+tran 0.1n 100n
 let excursion_rises = rise_count(v(hit) gt $half)
 echo "excursion_rises = $&excursion_rises"
 

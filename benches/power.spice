@@ -19,18 +19,29 @@ let channel_uw = -supply_current * v(vdd)[0] * 1e6
 echo "channel_uw = $&channel_uw"
 
 * HOT PIXEL
-* A pixel whose threshold lies 2 ke- under its baseline is written masked with
-* RSTEN low. Its comparator then stays high for good and must not draw more
-* than a pixel at rest.
-let vth_under = $vth - 3000 * $gain_follower
-alterparam vth = $&vth_under
+* A hot pixel is written masked with RSTEN low. Its threshold may lie in its
+* noise next to the baseline or far under it, so it runs with the threshold
+* 0.5 ke- over the baseline, at it, 0.5 ke- and 2 ke- under it, and must never
+* draw more than a pixel at rest.
+set vth_placed = $vth
+set masked_worst = 0
 alterparam mask = 1
 alterparam rsten = 0
-reset
-tran 1n 2u
-meas tran masked_current avg i(vdd) from=1u to=2u
-meas tran masked_hit max v(hit) from=1u to=2u
-let masked_uw = -masked_current * v(vdd)[0] * 1e6
+foreach under 500 1000 1500 3000
+  let vth_masked = $vth_placed - $under * $gain_follower
+  alterparam vth = $&vth_masked
+  reset
+  tran 1n 2u
+  meas tran masked_current avg i(vdd) from=1u to=2u
+  meas tran masked_hit max v(hit) from=1u to=2u
+  let masked_uw = -masked_current * v(vdd)[0] * 1e6
+  let threshold_e = 1000 - $under
+  echo "masked, threshold $&threshold_e e- from the baseline: $&masked_uw uW, HIT at most $&masked_hit V"
+  if masked_uw > $masked_worst
+    set masked_worst = $&masked_uw
+  end
+end
+let masked_uw = $masked_worst
 echo "masked_uw = $&masked_uw"
 .endc
 .end

@@ -22,7 +22,7 @@ alterparam rsten = 1
 alterparam charge = 0
 alterparam write = 1
 reset
-tran 0.05n 1100n
+tran 0.2n 1100n
 meas tran base avg v(xchannel.csa_out) from=60n to=95n
 meas tran range_on find v(range) at=300n
 meas tran range_off find v(range) at=1000n

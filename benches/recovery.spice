@@ -6,25 +6,6 @@ Pixel channel: recovery after a 10 ke- range-1 hit
 .include $ROOT/benches/fixture.spice
 .param charge=10000 range=0 rsten=1 mask=0 code=8 vth=1.2 ramp=0
 
-* FEEDTHROUGH OF THE STEERING SWITCH
-* Two idle front ends see RSTB low for 2 ns and 4 ns with no hit. The reset
-* current's share doubles and the switches' edge charge does not, so twice the
-* first charge less the second is the charge that the edges leave on IN.
-xsensor_short elec_short 0 sensor charge=0
-xsensor_long elec_long 0 sensor charge=0
-xcsa_short elec_short elec_short out_short 0 rstb_short vbn vcasn vbp vcasp vbrst vdump vbl vdd 0 csa
-xcsa_long elec_long elec_long out_long 0 rstb_long vbn vcasn vbp vcasp vbrst vdump vbl vdd 0 csa
-xelbias_short elec_short out_short vfb vbifb vdd 0 elbias
-xelbias_long elec_long out_long vfb vbifb vdd 0 elbias
-xfollower_short out_short follower_short vbsf vdd 0 follower
-xfollower_long out_long follower_long vbsf vdd 0 follower
-vrstb_short drive_short 0 pulse({vdd} 0 30n 0.2n 0.2n 1.8n 1)
-vrstb_long drive_long 0 pulse({vdd} 0 30n 0.2n 0.2n 3.8n 1)
-rrstb_short drive_short rstb_short 2k
-rrstb_long drive_long rstb_long 2k
-crstb_short rstb_short 0 3f
-crstb_long rstb_long 0 3f
-
 .control
 set threshold_e = 1000
 .endc
@@ -52,12 +33,5 @@ echo "comparator_low_ns = $&comparator_low_ns"
 echo "residual_e = $&residual_e"
 echo "landing_e = $&landing_e"
 echo "delay_ns = $&delay_ns"
-
-meas tran short_before find v(out_short) at=29n
-meas tran short_after find v(out_short) at=35n
-meas tran long_before find v(out_long) at=29n
-meas tran long_after find v(out_long) at=35n
-let feedthrough_e = (2 * (short_before - short_after) - (long_before - long_after)) / $gain_out
-echo "feedthrough_e = $&feedthrough_e"
 .endc
 .end

@@ -23,7 +23,8 @@ set threshold_e = 1000
 .include $ROOT/benches/threshold.ctl
 
 * Steps of at most 2 ns: with 5 ns steps ngspice stopped with a time step too
-* small on the schematic at tt, as the first reset from VSS ended.
+* small on the schematic at tt, as the first reset from VSS ended. The run
+* ends 4 us past the row's 20 us, which is enough to see a rest that holds.
 .control
 set settle_worst = 0
 alterparam rsten = 1
@@ -32,7 +33,7 @@ alterparam ramp = 1
 foreach rail 0 1
   alterparam start = $rail
   reset
-  tran 2n 60u
+  tran 2n 24u
   let away = (abs(v(xchannel.csa_out) - $base_out) gt 0.01) or (v(xchannel.trip) gt $half)
   meas tran rested when away=0.5 fall=last
   let settle = (rested - 0.9u) * 1e6
