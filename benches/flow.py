@@ -106,7 +106,7 @@ def main():
 
     environment = dict(os.environ)
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"PROJECT_ROOT={ROOT}",
-         f"WORK_HOME={orfs}", "NUM_CORES=1", "finish"], work / "flow.log", environment)
+         f"WORK_HOME={orfs}", "NUM_CORES=2", "finish"], work / "flow.log", environment)
 
     environment.update(
         FLOW_RESULTS=str(results),

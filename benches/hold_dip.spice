@@ -9,7 +9,8 @@ Pixel channel: small hit with a noise dip after a long HOLD
 * LONG DECISION
 * A 10 ke- hit arrives at 20 ns with the reset disabled, so the comparator
 * stays high for about half a microsecond. RSTEN is written high at 300 ns by a
-* current step of VDD over 2 kohm into its pin, and the reset then runs.
+* current step of VDD over 2 kohm into its pin, and the reset then runs. RSTEN
+* low holds HOLD low, so HOLD itself is high only for the delay after 300 ns.
 ienable 0 rsten pulse(0 {enable*vdd/2k} 300n 0.2n 0.2n 10u 1)
 
 * SMALL HIT AND NOISE DIP

@@ -18,6 +18,13 @@ meas tran supply_current avg i(vdd) from=1u to=2u
 let channel_uw = -supply_current * v(vdd)[0] * 1e6
 echo "channel_uw = $&channel_uw"
 
+* VDUMP SINK
+* The reset current flows into VDUMP between resets, through the line's 5 kohm
+* into the bias replica, so the matrix's VDUMP driver must sink it.
+meas tran dump_drop avg v(vdump, xbias.vdump_r) from=1u to=2u
+let vdump_sink_na = dump_drop / 5k * 1e9
+echo "vdump_sink_na = $&vdump_sink_na"
+
 * HOT PIXEL
 * A hot pixel is written masked with RSTEN low. Its threshold may lie in its
 * noise next to the baseline or far under it, so it runs with the threshold

@@ -175,7 +175,13 @@ finding below has its fix and the row or run that shows it.
        is driven beyond the rails.
      - row startup at every corner, from VSS and from VDD; rows
        single_fire_after_hold and hold_gate (1.5 ke- hit with a 400 e- dip
-       2 us after a long HOLD, ss_cold)
+       2 us after a long decision, ss_cold). Note that these rows do not hold
+       HOLD high for long. The long decision runs with the reset disabled, and
+       RSTEN low forces HOLD low, so it makes only an ordinary 15 ns HOLD once
+       RSTEN rises. A HOLD longer than the delay cannot occur in the present
+       channel, since HOLD falls when the reset starts, and the capacitor
+       that made the hazard is gone. The rows show that the hold switch
+       reaches VSS and that a small hit fires once after a long decision.
    * - D3
      - A RANGE write fired a false hit in every pixel, because Cf2's free
        plate was tied to IN in range 1; the first review table claimed the
