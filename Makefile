@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow datasheet-plots $(CONFIGS:%=signoff-%)
+.PHONY: all netlist layout typical crossings leakage test signoff check clean matrix logic flow datasheet-plots drift $(CONFIGS:%=signoff-%)
 
 all: netlist
 
@@ -60,6 +60,12 @@ leakage: netlist layout
 	  signoff sim benches/crossings.toml leakage --corner $$corner > build/leakage.out 2>&1 \
 	  || echo "leakage $$corner: signoff sim exited with an error"; grep -v '^Not a sign-off' build/leakage.out; \
 	  grep '^leakage ' build/signoff/crossings.sim.leakage/spec/leakage/$$corner/run.log; done | tee build/leakage.log
+
+# threshold at a fixed VTH from -20 to 70 C at tt, outside CI
+drift: netlist layout
+	@mkdir -p build
+	signoff sim benches/crossings.toml drift --corner tt > build/drift.out 2>&1 || echo "drift: signoff sim exited with an error"
+	@grep '^at \|^drift_e' build/signoff/crossings.sim.drift/spec/drift/tt/run.log | tee build/drift.log
 
 test:
 	$(PYTHON) -m pytest -q tests

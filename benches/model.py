@@ -44,10 +44,7 @@ echo "check $&check_base $&check_peak"
 # once, and the trip points move with VTH over the follower gain, so the
 # hits run at a threshold near its target without a second sweep.
 TRIP = """
-alter v.xsettings.vcode0 dc = {bit0}
-alter v.xsettings.vcode1 dc = {bit1}
-alter v.xsettings.vcode2 dc = {bit2}
-alter v.xsettings.vcode3 dc = {bit3}
+alter v.xsettings.vcode dc = {code}
 dc vshift -15m 95m 1m
 meas dc trip{code} find v(xchannel.csa_out) when v(hit)=$half rise=1
 echo "trip {code} $&trip{code}"
@@ -58,8 +55,7 @@ set trip{code} = $&trip{code}
 def comparator_control(vdd, vth, target, follower_gain):
     lines = ["set wr_singlescale", "set wr_vecnames", f"set half = {vdd / 2:.6f}"]
     for code in (7, 8):
-        bits = {f"bit{bit}": (code >> bit) & 1 for bit in range(4)}
-        lines.append(TRIP.format(code=code, **bits))
+        lines.append(TRIP.format(code=code))
     lines += [f"let vth_placed = {vth:.6f} + ({target:.6f} - ($trip7 + $trip8) / 2) * {follower_gain:.6f}",
               'echo "placed $&vth_placed"', "alterparam vth = $&vth_placed", "alterparam rsten = 1"]
     for charge in HIT_CHARGES:

@@ -21,7 +21,8 @@ echo "channel_uw = $&channel_uw"
 * VDUMP SINK
 * The reset current flows into VDUMP between resets, through the line's 5 kohm
 * into the bias replica, so the matrix's VDUMP driver must sink it.
-meas tran dump_drop avg v(vdump, xbias.vdump_r) from=1u to=2u
+let dump_line = v(vdump) - v(xbias.vdump_r)
+meas tran dump_drop avg dump_line from=1u to=2u
 let vdump_sink_na = dump_drop / 5k * 1e9
 echo "vdump_sink_na = $&vdump_sink_na"
 

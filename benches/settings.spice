@@ -3,17 +3,16 @@
 * its pin through 2 kohm and a short wire like a register output. RSTEN rises
 * 1 ns into a transient and is low in DC: with the reset enabled the operating
 * point holds a loop through the comparator that Newton cannot solve. The
-* trim code sits on the sources vcode0 to vcode3, so a search can alter it
-* without reloading the circuit.
+* trim code is one source, vcode, decoded into the four bits, so a search can
+* alter it or give it a staircase without reloading the circuit. Between two
+* integer codes each bit moves linearly from one code's level to the next, so
+* a code step is a continuous change that the solver can follow.
 .subckt settings TRIM0 TRIM1 TRIM2 TRIM3 RANGE RSTEN MASK VDD VSS code=8 range=0 rsten=1 mask=0
-vcode0 code0 VSS dc {floor(code/1)-2*floor(code/2)}
-vcode1 code1 VSS dc {floor(code/2)-2*floor(code/4)}
-vcode2 code2 VSS dc {floor(code/4)-2*floor(code/8)}
-vcode3 code3 VSS dc {floor(code/8)-2*floor(code/16)}
-Btrim0 t0 VSS v=v(VDD)*v(code0)
-Btrim1 t1 VSS v=v(VDD)*v(code1)
-Btrim2 t2 VSS v=v(VDD)*v(code2)
-Btrim3 t3 VSS v=v(VDD)*v(code3)
+vcode code VSS dc {code}
+Btrim0 t0 VSS v=v(VDD)*((floor(floor(v(code))/1)-2*floor(floor(v(code))/2))+(v(code)-floor(v(code)))*((floor((floor(v(code))+1)/1)-2*floor((floor(v(code))+1)/2))-(floor(floor(v(code))/1)-2*floor(floor(v(code))/2))))
+Btrim1 t1 VSS v=v(VDD)*((floor(floor(v(code))/2)-2*floor(floor(v(code))/4))+(v(code)-floor(v(code)))*((floor((floor(v(code))+1)/2)-2*floor((floor(v(code))+1)/4))-(floor(floor(v(code))/2)-2*floor(floor(v(code))/4))))
+Btrim2 t2 VSS v=v(VDD)*((floor(floor(v(code))/4)-2*floor(floor(v(code))/8))+(v(code)-floor(v(code)))*((floor((floor(v(code))+1)/4)-2*floor((floor(v(code))+1)/8))-(floor(floor(v(code))/4)-2*floor(floor(v(code))/8))))
+Btrim3 t3 VSS v=v(VDD)*((floor(floor(v(code))/8)-2*floor(floor(v(code))/16))+(v(code)-floor(v(code)))*((floor((floor(v(code))+1)/8)-2*floor((floor(v(code))+1)/16))-(floor(floor(v(code))/8)-2*floor(floor(v(code))/16))))
 Brange r0 VSS v={v(VDD)*range}
 Brsten e0 VSS v={v(VDD)*rsten*min(1, max(0, (time - 1n)/0.2n))}
 Bmask m0 VSS v={v(VDD)*mask}

@@ -148,26 +148,29 @@ currents into replicas of the pixel devices.
 
 ## Use
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk),
-ngspice, xschem, Magic, Icarus Verilog, Yosys and OpenROAD with
-OpenROAD-flow-scripts (`FLOW_HOME`), a Python with the klayout module
-(`PYTHON_EXE`), Python 3 with the packages of requirements.txt, and the
-sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off.
+```
+make check        # builds the netlists and layouts, signs off every configuration in signoff/, then runs the tests
+make test         # the tests of the trim search, the model, the flow's report reader and the plots
+```
+
+`make check` is what CI (.ci/run) runs. Only a configuration whose last line
+is SIGNOFF PASS is signed off. The project needs the IHP SG13G2 PDK under
+`PDK_ROOT` (default /opt/pdk), ngspice, xschem, Magic, Icarus Verilog, Yosys
+and OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`), a Python with the
+klayout module (`PYTHON_EXE`), Python 3 with the packages of
+requirements.txt, and the sign-off command `signoff`.
 
 ```
 make layout       # draws the csa and comparator cores into build/layout
-make typical      # netlists the schematics, then runs every bench at tt and prints its figures
-make test         # tests of the trim search, the model, the flow's report reader and the plots
+make typical      # netlists and layouts, then every bench at tt with its figures
 make logic        # self-checking bench and reset test of the configuration register
 make flow         # the configuration register through the stock OpenROAD flow
 make matrix       # model figures of the 8x8 matrix at tt (outside CI)
 make datasheet-plots  # the datasheet's waveform, trim and walk plots (outside CI)
 make crossings    # each block's shortest bench at the crossings of the supply, temperature and passives (outside CI)
 make leakage      # threshold against sensor leakage at -20 and 70 C (outside CI)
+make drift        # threshold at a fixed VTH from -20 to 70 C (outside CI)
 ```
-
-`make check` runs `signoff run` on every configuration in signoff/ and the
-tests, which is what CI (.ci/run) does.
 
 ## Documents
 
