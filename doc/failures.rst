@@ -414,3 +414,55 @@ file, because ngspice read `$range.txt` as a variable named `range.txt`, and
 its range-2 walk stopped on 1.5 and 2 ke- hits, which lie under the range-2
 threshold that the range-1 VTH gives (about 2 ke-). The files are now named
 `csa_r$range`, and the range-2 walk starts at 3 ke-.
+
+Recovery rows disturbed by the feedthrough copies
+-------------------------------------------------
+
+The recovery bench carried two more CSAs, electrode biases and followers for
+its feedthrough figure, on the channel's own bias lines. Their RSTB pulses at
+30 ns moved the shared lines (5 kohm and 300 fF each) near the channel's peak,
+so the rows judged a disturbed channel. The feedthrough case is now a bench of
+its own (feedthrough) with its own bias, and the recovery bench holds the
+channel alone. Read 16 ns after the long pulse, once the loop has settled, the
+feedthrough is 104 e- at tt on the schematic
+(`signoff sim signoff/pixel.toml feedthrough --corner tt --schematic`),
+against 22 e- when it was read 0.8 ns after the pulse.
+
+Masked pixel at its baseline over the power limit
+-------------------------------------------------
+
+The hot-pixel row held only the case of a threshold 2 ke- under the baseline.
+Run with the threshold at the baseline and 0.5 ke- either side of it, masked
+with RSTEN low, the channel drew 46.9, 74.5 and 48.1 uW at tt (power bench on
+the schematic, commit 12ef28d), because the first stage's low gain left the
+decision node near the inverters' switching point. The power bench now runs
+all four thresholds and the row takes the highest.
+
+Threshold placement and trim sweeps stalled where HIT flips
+-----------------------------------------------------------
+
+Every fresh operating point of the channel needs ngspice's dynamic gmin
+stepping, about 3,000 Newton iterations and 5 to 10 s, and every DC sweep,
+transient and operating point starts afresh. Points of a DC sweep near the
+trip point cost about 0.6 s each, and with a 0.5 or 1 mV step Newton failed
+where HIT changes rail and fell back to gmin stepping for 4 to 7 s a flip. A
+trim sample took about 94 s in CI. A first stage with real gain makes that
+edge sharper still. The threshold benches now sweep once at 2 mV and then
+±6 mV around the target at 0.25 mV. The trim search finds each trip point on
+a slow ramp of the baseline (20 mV/us) in a transient, rising and falling,
+and takes the mean of the two crossings, which agreed with a 10 uV DC sweep
+within 0.03 mV at ss_cold. Its later runs start from the node voltages of
+the mismatch-free twin (written by `wrnodev`), less the nodes that move by
+more than 10 mV between codes 8 and 7, and their operating points then take a
+few to 35 iterations. A sample takes 32 to 34 s at ss_cold on one core.
+
+Four other ways tried in the trim search failed:
+
+- Node voltages taken across a code change, or at another VTH, sent every
+  operating point into gmin stepping (5 to 15 s each).
+- A DC servo from HIT into the baseline, to lock the trip point directly, had
+  no operating point.
+- With the gear method a 20 mV/us ramp stopped with a time step too small at
+  ss_cold as HIT fell. The ramps run with the trapezoidal method.
+- Ramping VTH instead of the baseline gave trips that moved by 0.3 mV with
+  the time step, and a wrong calibration gain at coarse steps.
