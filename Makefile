@@ -28,9 +28,10 @@ build/netlist/%.spice: xschem/%.sch
 # Each script draws one core from the kit's generators and writes its GDS
 # here. A layout/CELL.fix.py next to it mends the GDS where Magic cannot,
 # with the Python that has the klayout module. layout/draw.tcl holds the
-# drawing helpers that the scripts source.
+# drawing helpers that the scripts source, and a script reads its devices'
+# sizes from the cell's netlist.
 .SECONDEXPANSION:
-build/layout/%.gds: layout/%.tcl $$(wildcard layout/%.fix.py) $(wildcard layout/draw.tcl)
+build/layout/%.gds: layout/%.tcl $$(wildcard layout/%.fix.py) $(wildcard layout/draw.tcl) build/netlist/%.spice
 	@mkdir -p $(dir $@)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

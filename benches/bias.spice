@@ -88,12 +88,14 @@ Rbdly vbdly_ref VBDLY 5k
 Cbdly VBDLY VSS 300f
 
 * TRIP RAISE
-* A periphery generator forces 0.44 V over an rppd of the degeneration's width
+* A periphery generator forces 0.66 V over an rppd of the degeneration's width
 * and 8 times its length (280 um), and mirrors that current into a replica of
-* the range-1 sinks (5u/6u). Those sinks then carry 0.44 V / 8R, about 3.1 uA
-* at tt, and raise the trip point by R times that, 55 mV, at every corner.
-* The range-2 sink is two fifths of them.
-Braise raise_top VSS v={0.44*min(1, 1.1*v(VDD, VSS)/vdd)}
+* the range-1 sinks (5u/6u). Those sinks then carry 0.66 V / 8R, about 4.7 uA
+* at tt, and raise the trip point by R times that, 82 mV, at every corner.
+* The range-2 sink is two fifths of them. The mirror-loaded comparator lags
+* the reset ramp by more than the diode-loaded one did, so its raise is half
+* again the earlier 55 mV.
+Braise raise_top VSS v={0.66*min(1, 1.1*v(VDD, VSS)/vdd)}
 XRraise raise_top raise_sense VSS rppd w=0.5e-6 l=280e-6 m=1 b=0
 Vraise_sense raise_sense VSS 0
 Fraise VDD vbraise_r Vraise_sense 1

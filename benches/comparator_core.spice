@@ -25,10 +25,10 @@ rhold hold 0 2k
 chold hold 0 2f
 
 * CORE, LOGIC AND NEXT STAGE
-xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb decision vbcmp vbdac
+xcore inp vth trim0 trim1 trim2 trim3 trimb0 trimb1 trimb2 trimb3 holdb boost rangeb parkb decision vbcmp vbdac
 + vbraise vdd 0 comparator
 xlogic decision trim0 trim1 trim2 trim3 mask hold range rsten hit trip trimb0 trimb1 trimb2 trimb3 holdb boost rangeb
-+ vdd 0 comparator_logic
++ parkb vdd 0 comparator_logic
 xhitload hit vdd 0 hitload
 
 * Each code's trip point comes from a DC sweep of INP. The input then starts
@@ -47,6 +47,17 @@ foreach code 0 8 15
   meas dc trip when v(hit)=$half rise=1
   set trip$code = $&trip
   echo "code $code: trip point $&trip V"
+  * first-stage gain, D2 less D1 over the input, 0.5 mV either side of the trip point
+  if $code = 8
+    let below = trip - 0.5m
+    let above = trip + 0.5m
+    meas dc out_below find v(xcore.d1) at=$&below
+    meas dc ref_below find v(xcore.d2) at=$&below
+    meas dc out_above find v(xcore.d1) at=$&above
+    meas dc ref_above find v(xcore.d2) at=$&above
+    let gain = ((ref_above - out_above) - (ref_below - out_below)) / 1m
+    set gain = $&gain
+  end
   let level = trip - 30m
   alterparam start = $&level
   let level = trip + 5m
@@ -73,5 +84,6 @@ end
 let count = $missed + ($trip8 le $trip0) + ($trip15 le $trip8)
 let missed = count
 echo "missed = $&missed"
+echo "first_stage_gain = $gain"
 .endc
 .end

@@ -8,10 +8,10 @@
 xcsa ELEC ELEC csa_out RANGE rstb VBN VCASN VBP VCASP VBRST VDUMP VBL VDD VSS csa
 xelbias ELEC csa_out VFB VBIFB VDD VSS elbias
 xfollower csa_out follower_out VBSF VDD VSS follower
-xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb raise rangeb decision
+xcomparator follower_out VTH TRIM0 TRIM1 TRIM2 TRIM3 trimb0 trimb1 trimb2 trimb3 holdb raise rangeb parkb decision
 + VBCMP VBDAC VBRAISE VDD VSS comparator
 xlogic decision TRIM0 TRIM1 TRIM2 TRIM3 MASK hold RANGE RSTEN HIT trip trimb0 trimb1 trimb2 trimb3 holdb raise rangeb
-+ VDD VSS comparator_logic
++ parkb VDD VSS comparator_logic
 xresetdelay trip RSTEN rstb hold VBDLY VDD VSS resetdelay
 
 * WIRE LOADS

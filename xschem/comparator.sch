@@ -17,18 +17,18 @@ C {ipin.sym} 40 -330 0 0 {name=p10 lab=TRIMB3}
 C {ipin.sym} 40 -300 0 0 {name=p11 lab=HOLDB}
 C {ipin.sym} 40 -270 0 0 {name=p12 lab=RAISE}
 C {ipin.sym} 40 -240 0 0 {name=p13 lab=RANGEB}
-C {opin.sym} 40 -210 0 0 {name=p14 lab=X}
+C {ipin.sym} 40 -210 0 0 {name=p20 lab=PARKB}
+C {opin.sym} 40 -195 0 0 {name=p14 lab=X}
 C {ipin.sym} 40 -180 0 0 {name=p15 lab=VBCMP}
 C {ipin.sym} 40 -150 0 0 {name=p16 lab=VBDAC}
 C {ipin.sym} 40 -120 0 0 {name=p17 lab=VBRAISE}
 C {iopin.sym} 40 -90 0 0 {name=p18 lab=VDD}
 C {iopin.sym} 40 -60 0 0 {name=p19 lab=VSS}
 T {equal currents at the trip point, so the offset is R times the DAC current difference} 200 -900 0 0 0.2 0.2 {}
-T {wide loads keep 0.15 V on the pair at ss 1.08 V -20 C, top code} 200 -680 0 0 0.2 0.2 {}
+T {Mirror load, M5 the diode on the INN side. D1 is the only high-gain node, gain about 15 at the trip point.} 200 -700 0 0 0.2 0.2 {}
+T {6u/0.75u: W/L 8 keeps VSG low, and the area is a compromise, because D1 sets the speed. A load offset counts about twice at the input.} 200 -680 0 0 0.2 0.2 {}
 T {about 18 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
-T {6 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA, sized up for the response to small hits} 440 -120 0 0 0.2 0.2 {}
-T {250 nA bleeds keep the load diodes alive while one side is off} 200 -860 0 0 0.2 0.2 {}
-T {X is the only high-impedance node, keep it small} 700 -680 0 0 0.2 0.2 {}
+T {6 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA} 440 -120 0 0 0.2 0.2 {}
 T {100 nA units, one instance each for matching} 200 120 0 0 0.2 0.2 {}
 T {bit set steers to SRC1 and raises the threshold} 200 470 0 0 0.2 0.2 {}
 T {600 nA into SRC2 lowers the trip point by about 12 mV} 2600 120 0 0 0.2 0.2 {}
@@ -55,48 +55,68 @@ C {lab_pin.sym} 380 -150 0 0 {name=l13 sig_type=std_logic lab=VBCMP}
 C {lab_pin.sym} 420 -180 0 1 {name=l14 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 420 -120 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -600 0 0 {name=l17 sig_type=std_logic lab=D1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -600 0 0 {name=M4 l=0.75u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -600 0 0 {name=l17 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 320 -630 0 1 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -570 0 1 {name=l19 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 320 -600 0 1 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M5 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -600 0 0 {name=M5 l=0.75u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -600 0 0 {name=l21 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 520 -630 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -570 0 1 {name=l23 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 520 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -800 0 0 {name=MB1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 -800 0 0 {name=l25 sig_type=std_logic lab=VBCMP}
-C {lab_pin.sym} 320 -830 0 1 {name=l26 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 320 -770 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 -800 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -800 0 0 {name=MB2 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 480 -800 0 0 {name=l29 sig_type=std_logic lab=VBCMP}
-C {lab_pin.sym} 520 -830 0 1 {name=l30 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 520 -770 0 1 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 520 -800 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {MIRRORS} 700 -760 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M6 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {SECOND STAGE} 700 -760 0 0 0.4 0.4 {}
+T {M6 at twice the load density trips with D1 about 20 mV over D2, which keeps 0.15 V on M1 at ss 1.08 V -20 C and code 15.} 700 -700 0 0 0.2 0.2 {}
+T {Its offset and that of M9 are divided by the first-stage gain. M6 is small because D1 sets the speed.} 700 -680 0 0 0.2 0.2 {}
+T {M9 mirrors 0.4 uA from VBCMP, and draws nothing at rest, when M6 is off.} 700 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 820 -630 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -570 0 1 {name=l35 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 -600 0 1 {name=l36 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -600 0 0 {name=M7 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -600 0 0 {name=l37 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1020 -630 0 1 {name=l38 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1020 -570 0 1 {name=l39 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1020 -600 0 1 {name=l40 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -400 0 0 {name=M8 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -400 0 0 {name=l41 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1020 -430 0 1 {name=l42 sig_type=std_logic lab=N3}
-C {lab_pin.sym} 1020 -370 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 -400 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 -400 0 0 {name=l45 sig_type=std_logic lab=N3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -400 0 0 {name=M9 l=2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -400 0 0 {name=l45 sig_type=std_logic lab=VBCMP}
 C {lab_pin.sym} 820 -430 0 1 {name=l46 sig_type=std_logic lab=X}
 C {lab_pin.sym} 820 -370 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -400 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {Nothing may pull X up from INN, because with a high VTH that lifts X over the inverter threshold and TRIP rises with no input.} 1100 -140 0 0 0.2 0.2 {}
+T {MASK PARK} 1100 -760 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -600 0 0 {name=MPM l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -600 0 0 {name=l6000 sig_type=std_logic lab=PARKB}
+C {lab_pin.sym} 1220 -630 0 1 {name=l6001 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -570 0 1 {name=l6002 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1220 -600 0 1 {name=l6003 sig_type=std_logic lab=VDD}
+T {A masked pixel with RSTEN low holds D1 at VDD, so M6 is off and X rests at VSS whatever the input.} 1100 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=MPC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1180 -450 0 0 {name=l6010 sig_type=std_logic lab=PARKB}
+C {lab_pin.sym} 1220 -480 0 1 {name=l6011 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -420 0 1 {name=l6012 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1220 -450 0 1 {name=l6013 sig_type=std_logic lab=VDD}
+T {MPC turns the rest clamp off meanwhile, or MCL would carry several uA from the parked D1.} 1100 -660 0 0 0.2 0.2 {}
+T {REST CLAMP} 1500 -760 0 0 0.4 0.4 {}
+T {At rest the mirror drives D1 toward VDD, and a small hit then has to pull it back over 0.3 V. MCL holds D1} 1500 -720 0 0 0.2 0.2 {}
+T {about 120 mV over its trip level instead. CLAMP sits two load-like VSG under VDD, so the clamp tracks M6 over the corners,} 1500 -700 0 0 0.2 0.2 {}
+T {and MCL passes about 10 nA at the trip point, which costs a little of the gain.} 1500 -680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -600 0 0 {name=MCA l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -600 0 0 {name=l6200 sig_type=std_logic lab=CLAMPN}
+C {lab_pin.sym} 1620 -630 0 1 {name=l6201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -570 0 1 {name=l6202 sig_type=std_logic lab=CLAMPN}
+C {lab_pin.sym} 1620 -600 0 1 {name=l6203 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -450 0 0 {name=MCB l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 -450 0 0 {name=l6210 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1620 -480 0 1 {name=l6211 sig_type=std_logic lab=CLAMPN}
+C {lab_pin.sym} 1620 -420 0 1 {name=l6212 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1620 -450 0 1 {name=l6213 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MCN l=2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -300 0 0 {name=l6220 sig_type=std_logic lab=VBCMP}
+C {lab_pin.sym} 1620 -330 0 1 {name=l6221 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1620 -270 0 1 {name=l6222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 -300 0 1 {name=l6223 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -450 0 0 {name=MCL l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1830 -450 0 0 {name=l6230 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 1870 -480 0 1 {name=l6231 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1870 -420 0 1 {name=l6232 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1870 -450 0 1 {name=l6233 sig_type=std_logic lab=VDD}
+T {0.2 uA from VBCMP} 1660 -250 0 0 0.2 0.2 {}
 T {THRESHOLD DAC} 200 50 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l89 sig_type=std_logic lab=VBDAC}
@@ -253,14 +273,13 @@ C {lab_pin.sym} 2280 1350 0 0 {name=l5004 sig_type=std_logic lab=VBRAISE}
 C {lab_pin.sym} 2320 1320 0 1 {name=l5005 sig_type=std_logic lab=RSINK}
 C {lab_pin.sym} 2320 1380 0 1 {name=l5006 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2320 1350 0 1 {name=l5007 sig_type=std_logic lab=VSS}
-T {8u/1u in weak inversion, long for matching with M9} 700 -300 0 0 0.2 0.2 {}
 T {While the reset runs a sink on SRC2 raises the trip point by R times its current, so the reset stops early by the charge that flows} 2100 1050 0 0 0.2 0.2 {}
 T {after the crossing, which is the comparator's own lag on the ramp and what the CSA still delivers after RSTB rises.} 2100 1070 0 0 0.2 0.2 {}
 T {VBRAISE mirrors a reference voltage over a matched rppd, so the raise is a fixed voltage at every corner.} 2100 1090 0 0 0.2 0.2 {}
 T {The tail is not boosted. A boost moved the trip point by 9 mV (ss) to 28 mV (ff, wcs passives), because the second stage's} 2100 1110 0 0 0.2 0.2 {}
 T {mirror offset grows with its current, and that spread alone moved the 10 ke- landing by 0.7 ke- between the corners.} 2100 1130 0 0 0.2 0.2 {}
 T {range-1 sink, 3u/6u, with MR7 the 5u/6u of the bias replica} 2560 1440 0 0 0.2 0.2 {}
-T {range-2 sink, 2u/6u: range 2 gets two fifths of the range-1 raise, 22 mV, as its reset ramp is about half as steep} 2240 1420 0 0 0.2 0.2 {}
+T {range-2 sink, 2u/6u: range 2 gets two fifths of the range-1 raise (33 mV of 82 mV), as its reset ramp is about half as steep} 2240 1420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1350 0 0 {name=MC l=4u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2680 1350 0 0 {name=l5200 sig_type=std_logic lab=SRC2}
 C {lab_pin.sym} 2720 1320 0 1 {name=l5201 sig_type=std_logic lab=VDD}

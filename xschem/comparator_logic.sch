@@ -22,6 +22,7 @@ C {opin.sym} 40 -180 0 0 {name=p15 lab=TRIMB3}
 C {opin.sym} 40 -150 0 0 {name=p16 lab=HOLDB}
 C {opin.sym} 40 -120 0 0 {name=p17 lab=RAISE}
 C {opin.sym} 40 -90 0 0 {name=p18 lab=RANGEB}
+C {opin.sym} 40 -75 0 0 {name=p21 lab=PARKB}
 C {iopin.sym} 40 -60 0 0 {name=p19 lab=VDD}
 C {iopin.sym} 40 -30 0 0 {name=p20 lab=VSS}
 T {DECISION} 1200 -760 0 0 0.4 0.4 {}
@@ -259,3 +260,30 @@ T {minimum size, off the critical path} 2360 -350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1700 0 0 {name=C18 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 600 1670 0 1 {name=l5108 sig_type=std_logic lab=YCOPY}
 C {lab_pin.sym} 600 1730 0 1 {name=l5109 sig_type=std_logic lab=VSS}
+T {MASK PARK} 2400 1000 0 0 0.4 0.4 {}
+T {PARKB = NAND(MASK, ENB): low for a hot pixel, masked with RSTEN low. The core then holds its first stage off,} 2400 1050 0 0 0.2 0.2 {}
+T {so the decision rests at VSS for any threshold. With RSTEN high a masked pixel still decides and resets.} 2400 1070 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=MPA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 1200 0 0 {name=l6100 sig_type=std_logic lab=MASK}
+C {lab_pin.sym} 2520 1170 0 1 {name=l6101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2520 1230 0 1 {name=l6102 sig_type=std_logic lab=PARKB}
+C {lab_pin.sym} 2520 1200 0 1 {name=l6103 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1200 0 0 {name=MPA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 1200 0 0 {name=l6110 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2720 1170 0 1 {name=l6111 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 1230 0 1 {name=l6112 sig_type=std_logic lab=PARKB}
+C {lab_pin.sym} 2720 1200 0 1 {name=l6113 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1350 0 0 {name=MNA1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 1350 0 0 {name=l6120 sig_type=std_logic lab=MASK}
+C {lab_pin.sym} 2520 1320 0 1 {name=l6121 sig_type=std_logic lab=PARKB}
+C {lab_pin.sym} 2520 1380 0 1 {name=l6122 sig_type=std_logic lab=PARKN}
+C {lab_pin.sym} 2520 1350 0 1 {name=l6123 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1500 0 0 {name=MNA2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 1500 0 0 {name=l6130 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 2520 1470 0 1 {name=l6131 sig_type=std_logic lab=PARKN}
+C {lab_pin.sym} 2520 1530 0 1 {name=l6132 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 1500 0 1 {name=l6133 sig_type=std_logic lab=VSS}
+T {minimum size, both inputs are static} 2560 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1700 0 0 {name=C19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 700 1670 0 1 {name=l6140 sig_type=std_logic lab=PARKB}
+C {lab_pin.sym} 700 1730 0 1 {name=l6141 sig_type=std_logic lab=VSS}
