@@ -15,7 +15,8 @@ WINDOW_E = 150.0
 CODES = np.arange(16)
 WALK_CHARGES = (1000, 1100, 1200, 1500, 2000, 3000, 5000, 7000, 10000, 15000, 20000)
 LINEARITY_CHARGES = (500, 1000, 2000, 5000, 10000, 15000, 20000)
-DOUBLE_FIRE_CHARGES = (1200, 1300, 1400, 1500)
+DOUBLE_FIRE_CHARGES = (1500, 2000, 3000, 5000)
+TRIP_GRID = np.linspace(200.0, 3000.0, 15)  # held e-, where the firing threshold is found
 
 
 def load(path):
@@ -34,16 +35,47 @@ def hit_charge(csa, held):
     return optimize.brentq(lambda charge: held_at_peak(csa, charge) - held, 1.0, 1e5, xtol=0.1)
 
 
+# FIRING THRESHOLD
+# A hit near the trip point decays under the weak feedback before the
+# comparator has integrated its overdrive, so it fires only some way above
+# the DC threshold. The S-curves are centred on the charge at which the
+# modelled hit fires, found by bisection on a grid of trip points.
+def fires(model, charge, trip, range_=1):
+    return bool(channel.hit(model, charge, range_, threshold=trip, stop=150e-9).rises)
+
+
+def firing_threshold(model, trip, range_=1, resolution=5.0):
+    low, high = 0.5 * trip, 4.0 * trip + 2000.0
+    if fires(model, low, trip, range_) or not fires(model, high, trip, range_):
+        raise ValueError(f"no firing threshold between {low:.0f} and {high:.0f} e- for a trip point at {trip:.0f} e-")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        low, high = (low, middle) if fires(model, middle, trip, range_) else (middle, high)
+    return (low + high) / 2
+
+
+def firing_curve(model, range_=1):
+    return np.array([firing_threshold(model, trip, range_) for trip in TRIP_GRID])
+
+
 # S-CURVES
 def matrix_thresholds(model, rng):
-    """Thresholds (hit e-) of every pixel at every code. The global VTH puts
-    the matrix mean of codes 7 and 8 on the target, as the threshold search
-    does for the mismatch-free channel."""
+    """DC thresholds (hit e-) of every pixel at every code. The global VTH
+    puts the matrix mean of codes 7 and 8 on the target, as the threshold
+    search does for the mismatch-free channel."""
     csa = model.range1
     scale = hit_charge(csa, model.comparator.threshold) / model.comparator.threshold
-    offsets = rng.normal(0.0, model.offset_sigma, PIXELS) * scale
+    offsets = rng.normal(0.0, model.offset_sigma, PIXELS)
     steps = (model.comparator.step + rng.normal(0.0, model.step_sigma, PIXELS)) * scale
     return TARGET_E + offsets[:, None] + (CODES[None, :] - 7.5) * steps[:, None]
+
+
+def firing(model, curve, thresholds):
+    """Firing thresholds (hit e-) for DC thresholds (hit e-), from the curve on the trip grid."""
+    trips = np.array([held_at_peak(model.range1, charge) for charge in np.ravel(thresholds)])
+    if np.min(trips) < TRIP_GRID[0] or np.max(trips) > TRIP_GRID[-1]:
+        raise ValueError(f"trip points from {np.min(trips):.0f} to {np.max(trips):.0f} e- leave the firing grid")
+    return np.interp(trips, TRIP_GRID, curve).reshape(np.shape(thresholds))
 
 
 def trim(levels):
@@ -53,6 +85,21 @@ def trim(levels):
 
 def s_curves(model, thresholds, charges):
     return noise.fire_probability(charges[None, :], thresholds[:, None], model.enc)
+
+
+# DOUBLE FIRING
+def double_firing(model, charge, range_=1):
+    """Chance that a hit fires twice at the nominal threshold, from the
+    modelled CSA level between HIT's rise and the reset's start."""
+    csa = model.csa(range_)
+    trip = held_at_peak(csa, TARGET_E)
+    result = channel.hit(model, charge, range_, threshold=trip, stop=150e-9)
+    if not result.rises:
+        return None
+    window = (result.time >= result.rises[0]) & (result.time <= result.rises[0] + model.reset.delay)
+    level = csa.charge(result.output[window] - csa.base)
+    return noise.double_fire_probability(result.time[window], level, trip, model.comparator.hold_shift, model.enc,
+                                         model.crossing_rate)
 
 
 # TIME WALK
@@ -119,16 +166,25 @@ def main(arguments=None):
     model = load(options.parameters)
     rng = np.random.default_rng(SEED)
 
+    curve = firing_curve(model)
     levels = matrix_thresholds(model, rng)
-    untrimmed = levels[:, 8]
     codes, trimmed = trim(levels)
-    print(f"ENC {model.enc:.1f} e- rms, untrimmed spread {model.offset_sigma:.0f} e- rms at the CSA output "
-          f"(kit coefficients), trim step {model.comparator.step:.0f} e- held")
-    print(f"code 8: mean {untrimmed.mean():.0f} e-, spread {untrimmed.std():.0f} e- rms, "
-          f"{np.mean(np.abs(untrimmed - TARGET_E) <= WINDOW_E) * 100:.0f} % within {WINDOW_E:.0f} e- of {TARGET_E:.0f} e-")
-    print(f"trimmed: mean {trimmed.mean():.0f} e-, spread {trimmed.std():.0f} e- rms, worst {np.max(np.abs(trimmed - TARGET_E)):.0f} e- "
-          f"from the target, codes {codes.min()} to {codes.max()}, "
+    untrimmed = firing(model, curve, levels[:, 8])
+    trimmed_firing = firing(model, curve, trimmed)
+    print(f"ENC {model.enc:.1f} e- rms, untrimmed spread {model.offset_sigma:.0f} e- rms (sensitivity-weighted kit "
+          f"coefficients), trim step {model.comparator.step:.0f} e- held")
+    for trip, charge in zip(TRIP_GRID, curve):
+        print(f"firing threshold at a trip point of {trip:.0f} e- held: {charge:.0f} e-")
+    print(f"DC threshold at code 8: mean {levels[:, 8].mean():.0f} e-, spread {levels[:, 8].std():.0f} e- rms")
+    print(f"firing threshold at code 8: mean {untrimmed.mean():.0f} e-, spread {untrimmed.std():.0f} e- rms, "
+          f"{np.mean(np.abs(untrimmed - TARGET_E) <= WINDOW_E) * 100:.0f} % within {WINDOW_E:.0f} e- of "
+          f"{TARGET_E:.0f} e-")
+    print(f"trimmed DC threshold: mean {trimmed.mean():.0f} e-, spread {trimmed.std():.0f} e- rms, worst "
+          f"{np.max(np.abs(trimmed - TARGET_E)):.0f} e- from the target, codes {codes.min()} to {codes.max()}, "
           f"{np.mean(np.abs(trimmed - TARGET_E) <= WINDOW_E) * 100:.0f} % within {WINDOW_E:.0f} e-")
+    print(f"trimmed firing threshold: mean {trimmed_firing.mean():.0f} e-, spread {trimmed_firing.std():.0f} e- rms, "
+          f"{np.mean(np.abs(trimmed_firing - TARGET_E) <= WINDOW_E) * 100:.0f} % within {WINDOW_E:.0f} e- of "
+          f"{TARGET_E:.0f} e-")
 
     walks = {range_: walk(model, range_) for range_ in (1, 2)}
     for range_, rises in walks.items():
@@ -143,15 +199,15 @@ def main(arguments=None):
             print(f"linearity range {range_}, {charge} e-: {error:+.2f} % of the 5 ke- gain")
 
     for charge in DOUBLE_FIRE_CHARGES:
-        probability = noise.double_fire_probability(charge, TARGET_E, model.comparator.hold_shift, model.reset.delay,
-                                                    model.enc, model.crossing_rate)
-        print(f"double firing, {charge} e-: {probability:.2e} a hit")
+        probability = double_firing(model, charge)
+        text = "does not fire" if probability is None else f"{probability:.2e} a hit"
+        print(f"double firing, {charge} e-: {text}")
 
     if options.plots:
         folder = pathlib.Path(options.plots)
-        charges = np.linspace(0, 2000, 401)
+        charges = np.linspace(0, 3000, 601)
         plot_s_curves(folder / "model_scurves.png", charges, s_curves(model, untrimmed, charges),
-                      s_curves(model, trimmed, charges))
+                      s_curves(model, trimmed_firing, charges))
         plot_walk(folder / "model_walk.png", walks)
     return 0
 

@@ -10,27 +10,6 @@ class MismatchError(Exception):
     pass
 
 
-# THRESHOLD OFFSET SOURCES
-# Each group is the devices of one cell that share a gate net and a role,
-# because the extractor splits a drawn device into fingers. The weight
-# refers the group's threshold-voltage spread to the CSA output: one for a
-# device that moves the baseline, one over the follower gain for one that
-# moves the trip point at the follower output. The comparator loads are
-# taken at one, as the degenerated pair's transconductance is close to
-# theirs, and the weak-inversion source of the feedback current moves the
-# feedback device's gate-source voltage by its own offset.
-GROUPS = (
-    # cell, gate net, model, role, refers through the follower
-    ("comparator", "inp", "nmos", "input pair", True),
-    ("comparator", "inn", "nmos", "input pair", True),
-    ("comparator", "d1", "pmos", "pair load", True),
-    ("comparator", "d2", "pmos", "pair load", True),
-    ("follower", "in", "pmos", "follower device", True),
-    ("elbias", "vfb", "nmos", "feedback device", False),
-    ("elbias", "vbifb", "pmos", "feedback current source", False),
-)
-
-
 def value(text):
     """A SPICE number with its scale suffix."""
     match = re.fullmatch(rf"({NUMBER})(meg|[fpnumkg])?\w*", text.strip().lower())
@@ -49,6 +28,13 @@ def kit_coefficients(models):
         if not match:
             raise MismatchError(f"no delvto mismatch coefficient for {kind} in {path}")
         found[kind] = float(match[1])  # the library divides by sqrt(area in um2)
+    # The resistor's sheet spread is a percentage for 1 um2, as R3 scales it.
+    path = pathlib.Path(models) / "resistors_mod_mismatch.lib"
+    text = path.read_text()
+    match = re.search(rf"(?ms)^\.model\s+res_rppd\b.*?^\+\s*smm_rsh\s*=\s*({NUMBER})", text)
+    if not match:
+        raise MismatchError(f"no rppd sheet mismatch in {path}")
+    found["rppd"] = float(match[1]) / 100
     return found
 
 
@@ -72,39 +58,6 @@ def subcircuits(netlist):
             parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
             cells[current].append((words[0], [net.lower() for net in nets], parameters))
     return cells
-
-
-def gate_area(cells, cell, gate, kind):
-    """Total gate area (m2) of the cell's devices of this kind whose gate is on the net."""
-    if cell not in cells:
-        raise MismatchError(f"the netlist has no subcircuit {cell}")
-    area = 0.0
-    for name, nets, parameters in cells[cell]:
-        if len(nets) < 5 or nets[-1] != f"sg13_lv_{kind}" or nets[1] != gate:
-            continue
-        multiplier = value(parameters.get("m", "1"))
-        area += value(parameters["w"]) * value(parameters["l"]) * multiplier
-    if area <= 0:
-        raise MismatchError(f"no {kind} with its gate on {gate} in {cell}")
-    return area
-
-
-def offset_sources(netlist, coefficients):
-    """Each group's threshold-voltage spread (V rms) and whether it sits behind the follower."""
-    cells = subcircuits(netlist)
-    sources = []
-    for cell, gate, kind, role, behind in GROUPS:
-        area = gate_area(cells, cell, gate, kind)
-        sources.append((role, coefficients[kind] / math.sqrt(area * 1e12), behind))
-    return sources
-
-
-def offset_sigma(sources, gain, follower_gain):
-    """Untrimmed threshold spread in electrons: the sources added in quadrature at the CSA output."""
-    total = 0.0
-    for role, sigma, behind in sources:
-        total += (sigma / (follower_gain if behind else 1.0)) ** 2
-    return math.sqrt(total) / gain
 
 
 def step_sigma(netlist, coefficients, step, gm_over_id=10.0):

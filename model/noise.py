@@ -25,12 +25,19 @@ def level_crossings(rate, sigma, margin):
 
 # DOUBLE FIRING
 # From HIT's rise until the reset starts the trip point sits hold_shift
-# under the threshold, so the hit fires twice when the noise takes the
-# output under that lowered trip point within the hold and back over the
-# threshold. The first crossing is the rarer one and stands for the pair.
-def double_fire_probability(charge, threshold, hold_shift, hold_time, sigma, rate):
-    margin = charge - (threshold - hold_shift)
-    expected = hold_time * level_crossings(rate, sigma, margin)
+# under the threshold, while the CSA output decays under the weak feedback.
+# The hit fires twice when the noise takes the output under that lowered
+# trip point within the hold and back over the threshold. The first crossing
+# is the rarer one and stands for the pair, counted at Rice's rate for the
+# margin at each moment.
+def double_fire_probability(time, level, threshold, hold_shift, sigma, rate):
+    """Chance of a second HIT for the level (e-) on the time grid of the hold."""
+    time = np.asarray(time, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if len(time) < 2 or len(time) != len(level):
+        raise ValueError("the hold needs a level at two moments or more")
+    margin = np.maximum(level - (threshold - hold_shift), 0.0)
+    expected = integrate.trapezoid(level_crossings(rate, sigma, margin), time)
     return float(-np.expm1(-expected))
 
 

@@ -13,8 +13,9 @@ class SimulationError(Exception):
     pass
 
 
-def deck(title, header, netlist, root, control, parameters="charge=0 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0"):
-    includes = [header, netlist] + [pathlib.Path(root) / name for name in FIXTURE]
+def deck(title, header, netlist, root, control, parameters="charge=0 range=0 rsten=0 mask=0 code=8 vth=1.2 ramp=0",
+         nodes=None):
+    includes = [header, netlist] + [pathlib.Path(root) / name for name in FIXTURE] + ([nodes] if nodes else [])
     lines = [title] + [f".include {path}" for path in includes]
     lines += [f".param {parameters}", ".control", control.strip(), ".endc", ".end", ""]
     return "\n".join(lines)
@@ -55,6 +56,27 @@ def models_folder(header_text):
     if not match:
         raise SimulationError("the header names no model library")
     return pathlib.Path(match[1]).parent
+
+
+# NODESETS
+# Every fresh operating point of the channel takes dynamic gmin stepping,
+# 5 to 10 s. A nodeset of a solution at rest in the same state lets the
+# later ones converge in a few iterations, and the nodes that differ in a
+# deck are released after the first iterations.
+def nodeset(text, exclude=()):
+    """.nodeset lines from a wrnodev file, leaving out the excluded nodes."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})\s*", line)
+        if not match:
+            raise SimulationError(f"unreadable node line: {line[:60]!r}")
+        if match[1].lower() not in exclude:
+            lines.append(f".nodeset v({match[1]}) = {match[2]}")
+    if len(lines) < 10:
+        raise SimulationError(f"the rest solution holds {len(lines)} nodes")
+    return "\n".join(lines) + "\n"
 
 
 # OUTPUTS

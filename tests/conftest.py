@@ -20,6 +20,11 @@ def trim():
 
 
 @pytest.fixture(scope="session")
+def model_bench():
+    return script("model_bench", "benches/model.py")
+
+
+@pytest.fixture(scope="session")
 def flow():
     return script("flow", "benches/flow.py")
 
