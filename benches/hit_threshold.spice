@@ -14,26 +14,26 @@ set threshold_e = 1000
 * BISECTION
 * A hit fires when HIT crosses half of VDD within 60 ns of its arrival. The
 * transient is noiseless, so the 50% charge is the charge where firing
-* starts. Both ends are run first and must bracket it, and seven halvings
-* take the 2200 e- bracket under 20 e-. Each run makes a new plot, so a
+* starts. Both ends are run first and must bracket it, and six halvings
+* take the 1280 e- bracket to 20 e-. Each run makes a new plot, so a
 * measure that finds nothing leaves its name undefined and stops the run
 * instead of reusing the last value. Values that outlive a plot are kept as
 * shell variables.
 .control
 alterparam rsten = 1
 alterparam range = 0
-set low = 400
-set high = 2600
+set low = 600
+set high = 1880
 
 alterparam charge = $low
 reset
-tran 0.05n 80n
+tran 0.1n 80n
 meas tran peak max v(hit) from=20n to=80n
 let fired = peak gt $half
 set fired_low = $&fired
 alterparam charge = $high
 reset
-tran 0.05n 80n
+tran 0.1n 80n
 meas tran peak max v(hit) from=20n to=80n
 let fired = peak gt $half
 set fired_high = $&fired
@@ -42,12 +42,12 @@ if $fired_low = 1 or $fired_high = 0
   quit 1
 end
 
-repeat 7
+repeat 6
   let middle = floor(($low + $high) / 2)
   set middle = $&middle
   alterparam charge = $middle
   reset
-  tran 0.05n 80n
+  tran 0.1n 80n
   meas tran peak max v(hit) from=20n to=80n
   let fired = peak gt $half
   if fired

@@ -85,13 +85,19 @@ def ramp_sources(segments):
     return pwl(shift), pwl(code)
 
 
-def ramp_control(segments, name, tmax):
+# INTEGRATION ON SLOW RAMPS
+# SG13G2's MOS stop now and then with a timestep too small where a slow ramp
+# takes HIT through its edge, and which integration goes through changes from
+# sample to sample (gear stopped at ss_cold where trap went through, and one
+# of 20 ss_cold samples stopped under trap). A ramp deck is tried with each
+# of these in turn, and it fails only when every one stops.
+RAMP_ATTEMPTS = ("method=trap", "method=gear reltol=1e-4", "method=trap reltol=1e-4")
+
+
+def ramp_control(segments, name, tmax, options=RAMP_ATTEMPTS[0]):
     shift, code = ramp_sources(segments)
     # The operating point takes the dc values, not the PWL's first point.
-    # Gear stopped with a timestep too small where HIT falls on a ramp at
-    # ss_cold, while the trapezoidal rule, which is accurate on a slow ramp,
-    # went through.
-    return "\n".join(["option method=trap",f"alter @vshift[dc] = {segments[0].low:.6g}", f"alter @v.xsettings.vcode[dc] = {segments[0].code}",
+    return "\n".join([f"option {options}", f"alter @vshift[dc] = {segments[0].low:.6g}", f"alter @v.xsettings.vcode[dc] = {segments[0].code}",
                       f"alter @vshift[pwl] = {shift}", f"alter @v.xsettings.vcode[pwl] = {code}",
                       f"tran 10n {segments[-1].end:.6g} 0 {tmax:.3g}",
                       f"wrdata {name} v(hit) v(xchannel.csa_out)"])
@@ -122,21 +128,21 @@ def header_lines():
     return ["set wr_singlescale", "set wr_vecnames"]
 
 
-def twin_control(segments):
+def twin_control(segments, options=RAMP_ATTEMPTS[0]):
     return "\n".join(header_lines() + [CALIBRATE.format(name="twin_calibration.txt"),
                                        TWIN_GUESS.format(target=TARGET_E, charge=CALIBRATION_E), QUIET,
-                                       ramp_control(segments, "twin_ramps.txt", 50e-9),
+                                       ramp_control(segments, "twin_ramps.txt", 50e-9, options),
                                        "wrdata twin_nodes.txt all", "wrnodev twin_nodes.ic"])
 
 
-def sample_control(segments, vth, name="sample"):
+def sample_control(segments, vth, name="sample", options=RAMP_ATTEMPTS[0]):
     """Calibration hit with VTH stepped out of reach after 1 ns (the operating
     point stays on the twin's nodes), then the ramps at the placed VTH."""
     lines = header_lines()
     if name == "sample":
         lines += [f"alter @vth[pwl] = [ 0 {vth!r} 1n {vth!r} 2n {OUT_OF_REACH} ]",
                   CALIBRATE.format(name="sample_calibration.txt"), f"alter @vth[pwl] = [ 0 {vth!r} 1 {vth!r} ]"]
-    lines += [QUIET, ramp_control(segments, f"{name}_ramps.txt", 50e-9)]
+    lines += [QUIET, ramp_control(segments, f"{name}_ramps.txt", 50e-9, options)]
     return "\n".join(lines)
 
 
@@ -167,6 +173,22 @@ def run(folder, name, text):
         raise SearchError(str(error)) from error
     print(f"{name}: {clock.monotonic() - started:.1f} s")
     return log
+
+
+def run_ramps(folder, name, build):
+    """Runs the deck that build(options) writes with each integration in turn,
+    until one goes through without a timestep too small."""
+    stops = []
+    for options in RAMP_ATTEMPTS:
+        try:
+            return run(folder, name, build(options))
+        except SearchError:
+            log = folder / f"{name}.log"
+            if not log.exists() or "timestep too small" not in log.read_text().lower():
+                raise
+            stops.append(options)
+            log.rename(folder / f"{name}_{len(stops)}.log")
+    raise SearchError(f"{name} stopped with a timestep too small with every integration ({'; '.join(stops)})")
 
 
 def table(path, columns):
@@ -436,7 +458,8 @@ def twin(folder, header, netlist, root, half):
     plain = folder / "twin_header.spice"
     plain.write_text(plain_header(header.read_text()))
     segments = ramp_plan([(8, *WIDE), (7, *WIDE)], RATE, start=0.5e-6)
-    log = run(folder, "twin", deck(plain, netlist, root, twin_control(segments), parameters(CALIBRATION_E)))
+    log = run_ramps(folder, "twin", lambda options: deck(plain, netlist, root, twin_control(segments, options),
+                                                          parameters(CALIBRATION_E)))
     guess = logged(log, "guess")
     base_out, gain_out, _, gain_follower = calibration(*table(folder / "twin_calibration.txt", 3).T)
     time, hit, out = table(folder / "twin_ramps.txt", 3).T
@@ -468,16 +491,17 @@ def main():
 
     # CODES 7 AND 8
     wide = ramp_plan([(8, *WIDE), (7, *WIDE)], RATE, start=0.5e-6)
-    run(folder, "sample", deck(header, netlist, root, sample_control(wide, vth), parameters(CALIBRATION_E, vth=vth),
-                               nodes))
+    run_ramps(folder, "sample", lambda options: deck(header, netlist, root, sample_control(wide, vth, "sample", options),
+                                                     parameters(CALIBRATION_E, vth=vth), nodes))
     base_out, gain, _, _ = calibration(*table(folder / "sample_calibration.txt", 3).T)
     time, hit, out = table(folder / "sample_ramps.txt", 3).T
     trips = ramp_trips(time, hit, out, wide, half)
 
     # NEIGHBOURS OF THE BEST CODE
     narrow = ramp_plan(neighbours(trips, base_out, gain), RATE, start=0.5e-6)
-    run(folder, "neighbours", deck(header, netlist, root, sample_control(narrow, vth, "neighbours"),
-                                   parameters(CALIBRATION_E, vth=vth), nodes))
+    run_ramps(folder, "neighbours", lambda options: deck(header, netlist, root,
+                                                         sample_control(narrow, vth, "neighbours", options),
+                                                         parameters(CALIBRATION_E, vth=vth), nodes))
     time, hit, out = table(folder / "neighbours_ramps.txt", 3).T
     trips.update(ramp_trips(time, hit, out, narrow, half))
     levels = thresholds(trips, base_out, gain)

@@ -187,8 +187,8 @@ plot). The model's time walk over 1 to 20 ke- is in Channel model.
 
 The reset starts 15.0 ns after HIT rises at tt, and 14.9 to 15.4 ns over
 the corners (recovery bench, extracted). The 10 ke- range-1 hit lands
-between -468 e- (ss_cold) and +11 e- (ff_cold) of its baseline. While the reset runs, the trip point is raised by 55 mV
-at the pair's sources in range 1 and 22 mV in range 2, so the reset stops
+between -468 e- (ss_cold) and +11 e- (ff_cold) of its baseline. While the reset runs, the trip point is raised by 82 mV
+at the pair's sources in range 1 and 33 mV in range 2, so the reset stops
 early by the charge that still flows after the comparator falls.
 
 Sensor leakage
@@ -304,13 +304,13 @@ Layout
      - Area
    * - csa (amplifier, Cf1 and Cf2 as MIM units, range and reset switches)
      - 828.6 um2
-   * - comparator (pair, rppd resistors, DAC array, raise and hold sources)
-     - 2260.6 um2
+   * - comparator (pair, rppd resistors, mirror load and clamp, second stage, DAC array, raise and hold sources)
+     - 860.1 um2
    * - configuration register, 8x8 matrix, routed
      - 53,790 um2 core, about 840 um2 a pixel
 
-The two analog cores already exceed the plan's 1800 um2 for the whole
-channel, so the channel does not fit the area budget yet.
+The two analog cores take 1689 um2 of the 1800 um2 that the plan gives the
+whole channel. The other four cells are not drawn yet.
 
 .. image:: csa_layout.png
 

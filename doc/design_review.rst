@@ -229,6 +229,127 @@ finding below has its fix and the row or run that shows it.
      - None: they are warnings of the iterations, not of the solution.
      - bench logs
 
+Review of the drawn channel
+---------------------------
+
+The third review read the channel that first met every row with its csa and
+comparator cores drawn. Its five findings come from one cause, a first stage
+with a gain of 0.39, and from the benches that judged it. The table gives the
+fix and the row that now covers each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - A hit met a threshold 300 to 400 e- above the DC threshold that the
+       trim places and the README quoted, because a small overdrive put only
+       a few tens of nA into the decision node.
+     - serious
+     - A PMOS mirror load with a rest clamp on its output and a PMOS second
+       stage into a 0.4 uA sink. The first stage's gain is 12 to 16 at every
+       corner. The hit threshold came down to about 250 to 270 e- over the DC
+       threshold, which still misses the own row of 150 e- (Design failures,
+       "Hit threshold over its DC threshold"). The README and datasheet quote
+       both thresholds.
+     - rows first_stage_gain (comparator core) and hit_threshold (bench
+       hit_threshold, every corner); pending while missed
+   * - E2
+     - The untrimmed spread was 2.5 to 3 times the pair's, and the model's
+       unit weights gave half of it.
+     - serious
+     - The gain of E1 divides the load and second-stage offsets (a 10 mV gate
+       offset now moves the trip point 10 mV on the pair, 18 to 19 mV on a
+       load and 0.6 mV on the second stage, DC sweeps at ss_cold and ss_hot).
+       The model weights each device group by a simulated DC sensitivity.
+     - row untrimmed_spread (at most 220 e- rms, 40 samples at ss_cold and
+       ss_hot); stretch row model_spread beside it
+   * - E3
+     - The recovery row had 1.9 ns of margin and no mismatch run, and 4 of 24
+       mismatch samples missed 60 ns at ss_cold.
+     - serious
+     - Every trim sample runs a 10 ke- range-1 hit at its trimmed code. The
+       nominal margin row asks for 54 ns.
+     - rows trim_recovery and trim_recovery_baseline (every one of 40 samples
+       at ss_cold and ss_hot); row recovery_margin at every corner, pending
+       while missed
+   * - E4
+     - A masked pixel with its threshold at its baseline drew 74.0 uW at tt
+       and 147.9 uW at ff_hot.
+     - serious
+     - A hot pixel (MASK high, RSTEN low) pulls the first stage's output to
+       VDD and turns its clamp off, so the second stage is off whatever the
+       input. With RSTEN high a masked pixel still decides and resets.
+     - row hot_pixel_power (threshold 0.5 ke- over the baseline, at it,
+       0.5 ke- and 2 ke- under it)
+   * - E5
+     - The recovery bench carried two more front ends for its feedthrough
+       figure on the channel's bias lines, which moved its rows.
+     - serious
+     - The feedthrough case is a bench of its own with its own bias.
+     - recovery rows on the channel alone; row feedthrough
+   * - m11
+     - The hold_dip rows cannot fail the way D2 described, because RSTEN low
+       holds HOLD low during the long decision.
+     - minor
+     - D2's entry now says what the rows cover. A long HOLD cannot occur in
+       the present channel.
+     - rows single_fire_after_hold and hold_gate
+   * - m12
+     - feedthrough_e had no limit and was read 0.8 ns after the RSTB pulse,
+       before the loop settled.
+     - minor
+     - It is read 16 ns after the longer pulse, with an own row.
+     - row feedthrough (within 300 e-)
+   * - m13
+     - The range-2 ratio passes on peaking of range 2's loop.
+     - minor
+     - None: the row is met, and its margin is stated in the README.
+     - row gain_ratio
+   * - m14
+     - The model's double-firing odds used the full hit charge during HOLD
+       and the design value of the hold shift.
+     - minor
+     - See Channel model in doc/model.rst for the figure's present state.
+     - doc/model.rst
+   * - m15
+     - A failed measure in a .ctl file is not seen by sign-off's own check
+       of reused measures.
+     - minor
+     - Each measure in the .ctl files runs in a fresh plot and is read at
+       once by a line that stops the run with an error when it found nothing.
+     - every bench that includes threshold.ctl or hitrun.ctl
+   * - m16
+     - Every pixel sinks its reset current into VDUMP, and no sink
+       requirement was stated.
+     - minor
+     - The power bench prints the VDUMP sink current, and the datasheet
+       gives it for one pixel and for matrices.
+     - power bench (vdump_sink_na)
+   * - m17
+     - The trim search shared a placement file across samples.
+     - minor
+     - Each sample places VTH itself on its mismatch-free twin by slow ramps
+       in a few seconds, and keeps no file.
+     - trim bench
+   * - m18
+     - The threshold's drift at a fixed VTH over temperature was not
+       recorded.
+     - minor
+     - Recorded in doc/corners.rst (make drift).
+     - make drift
+   * - m19
+     - The cores took 829 and 2261 um2 against 1800 um2 for the channel.
+     - minor
+     - The comparator core is redrawn in 860 um2, with its DAC units in a
+       common-centroid array and its rppd bent.
+     - figure comparator.area_um2 (signoff run on signoff/comparator.toml)
+
 Changes after the reviews
 -------------------------
 

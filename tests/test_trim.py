@@ -334,3 +334,42 @@ def test_plain_header_drops_the_mismatch_and_the_sample(trim):
     assert "mismatch" not in plain and "seed" not in plain and "sample" not in plain
     assert ".option method=gear itl1=400\n" in plain and ".temp -20\n" in plain
     assert trim.plain_header(header(17)) == plain
+
+
+# INTEGRATION RETRIES
+def fake_runs(trim, monkeypatch, folder, outcomes):
+    """Each call of run takes the next outcome: a log text that passes, or
+    one that is written beside the deck and fails."""
+    tried = []
+
+    def run(folder_, name, text):
+        tried.append(text)
+        passed, log = outcomes[len(tried) - 1]
+        (folder / f"{name}.log").write_text(log)
+        if not passed:
+            raise trim.SearchError(f"ngspice stopped in {name}")
+        return log
+
+    monkeypatch.setattr(trim, "run", run)
+    return tried
+
+
+def test_ramps_retry_on_a_timestep_too_small(trim, monkeypatch, tmp_path):
+    tried = fake_runs(trim, monkeypatch, tmp_path, [(False, "Error: timestep too small"), (True, "done")])
+    assert trim.run_ramps(tmp_path, "sample", lambda options: options) == "done"
+    assert tried == list(trim.RAMP_ATTEMPTS[:2])
+    assert (tmp_path / "sample_1.log").read_text() == "Error: timestep too small"
+
+
+def test_ramps_fail_at_once_on_another_error(trim, monkeypatch, tmp_path):
+    tried = fake_runs(trim, monkeypatch, tmp_path, [(False, "Error: no such vector"), (True, "done")])
+    with pytest.raises(trim.SearchError):
+        trim.run_ramps(tmp_path, "sample", lambda options: options)
+    assert len(tried) == 1
+
+
+def test_ramps_fail_when_every_integration_stops(trim, monkeypatch, tmp_path):
+    stops = [(False, "Error: Timestep too small")] * len(trim.RAMP_ATTEMPTS)
+    fake_runs(trim, monkeypatch, tmp_path, stops)
+    with pytest.raises(trim.SearchError, match="every integration"):
+        trim.run_ramps(tmp_path, "twin", lambda options: options)
