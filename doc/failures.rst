@@ -466,3 +466,90 @@ Four other ways tried in the trim search failed:
   ss_cold as HIT fell. The ramps run with the trapezoidal method.
 - Ramping VTH instead of the baseline gave trips that moved by 0.3 mV with
   the time step, and a wrong calibration gain at coarse steps.
+
+Hit threshold over its DC threshold
+-----------------------------------
+
+The hit threshold bench places VTH at 1.0 ke- from the DC trip point, as the
+other benches do, and finds the 50% firing charge of a range-1 hit at code 8
+with the reset on by bisection. The old comparator, with a first-stage gain
+of 0.39, fired at 1370 e- at tt (+370 e-). The row asks for ±150 e-. These
+attempts are recorded (schematic runs of `signoff sim signoff/pixel.toml
+hit_threshold`):
+
+1. A PMOS mirror load of 8u/1u on the degenerated pair, with the output D1
+   into a PMOS second stage, gave a first-stage gain of 17 to 21 but +480 e-
+   at tt. At rest the input sits 1 ke- (33 mV) under the trip point, so D1
+   rests near VDD, about 0.33 V from the level where the second stage trips,
+   and a hit a few mV over threshold cannot pull it back in the 15 ns before
+   the weak feedback takes the overdrive away.
+2. A small weak-inversion diode on the output node, carrying about 2% of the
+   current, was meant to hold the rest level within 80 mV of the trip level.
+   The output resistance of the mirror and the pair capped the gain at 7 to
+   12, and a strongly inverted 0.3u/2u diode rested 220 mV away, slower than
+   the plain mirror (+930 e-). Dropped.
+3. Smaller loads (6u/0.75u) and second stage (1u/0.5u), with a rest clamp
+   (MCL) that holds D1 about 120 mV over its trip level and tracks the
+   second stage over the corners, gave +268 e- at tt, ss_cold and ss_hot and
+   +250 e- at ff_cold and ff_hot. This is the present comparator.
+
+The row stays pending with that figure. The first stage's gain of 12 to 16
+holds at every corner, so the DC offsets of the loads and second stage are
+divided as planned. What limits the hit threshold is the slew of D1 from its
+rest level with a few mV of overdrive.
+
+Slow first stage lengthened the reset
+-------------------------------------
+
+With the mirror load and the old 55 mV raise, the 10 ke- hit landed 1157 e-
+under its baseline and the comparator was low at 59.5 ns at tt, and a
+1.5 ke- hit undershot by 1138 e- at 60 ns, because the mirror output lags the
+reset ramp. The raise reference went from 0.44 V to 0.66 V (82 mV in range 1,
+33 mV in range 2) and D1's capacitance was cut, which gave 53.95 ns and an
+undershoot of about 470 e- at tt. The 10 ke- hit is still low after 54 ns at
+ss_cold, ss_hot and ff_hot (55.8, 55.8 and 54.7 ns on the schematic), so the
+margin row recovery_margin is pending.
+
+Parked first stage fed the clamp
+--------------------------------
+
+Parking D1 at VDD for a hot pixel turned the clamp device MCL fully on, and
+a masked pixel drew 44.8 uW against 39.0 uW at rest (tt). MPC now pulls the
+clamp's gate to VDD while parked, and the masked pixel draws 38.3 uW at any
+threshold.
+
+Drawn comparator: dummies, taps and stale layouts
+-------------------------------------------------
+
+- The DAC's dummy units shared the VBDAC poly, so netgen kept them as
+  devices with a live gate and counted 17 PMOS against 16. Every dummy now
+  takes its gate from VDD.
+- LVS refused MC, which reached VDD only through the well, and M9, whose
+  VSS reached the rail only through the substrate. Both now join their
+  rails on metal.
+- Load quarters of unequal finger widths, placed by their row line, got
+  gate contacts overlapping by 37 nm, which KLayout read as contact bars.
+  Each quarter is placed by its gate contact.
+- A Tcl variable reused in a loop moved M9 into the pair and shorted INP to
+  INN, X and VBCMP. The script's names are now distinct.
+- After a netlist change make did not redraw the layout, and LVS reported M1
+  at L = 2 against L = 1. The layout rule now depends on the cell's netlist
+  and on layout/draw.tcl, since the script reads its sizes from the netlist.
+
+Model's sensitivity weights
+---------------------------
+
+- A DC servo from HIT into the feedback gate line, to lock the trip point,
+  had no operating point by gmin stepping, source stepping or the transient
+  fallback. The model now holds the comparator's output with a voltage
+  source and finds the trip point where that source carries no current, so
+  one DC sweep steps through every device's gate offset without a HIT edge.
+- Weights referred to a step of VTH were 1.3 times too large on the
+  mirror-loaded comparator, because its input moves the current 1.3 times
+  more than VTH does. They are referred to a step of the CSA output. A check
+  of each trim sample's own threshold shifts against the weights showed it.
+- The hold ramp stopped with a timestep too small where HOLD snaps the trip
+  point, at ss_hot, and which integration survives changes by corner. The
+  model's ramp decks are tried with three integration settings in turn. The
+  trim search does the same, after one of 20 ss_cold samples stopped under
+  the trapezoidal rule.
