@@ -225,3 +225,40 @@ at 70 C at 1.5 nA. The fall is uniform across a matrix of equal leakage and
 is taken up by the global VTH. Only its pixel-to-pixel spread is left to the
 trim, whose range is about plus or minus 975 e-. A sensor whose leakage
 approaches half of I_FB needs I_FB raised, at the cost of gain.
+
+Threshold drift at a fixed VTH
+------------------------------
+
+Command: ``make drift`` on commit c80a44a (log in build/drift.log), which runs ``signoff sim
+benches/crossings.toml drift --corner tt`` on the extracted cores. The bench
+places VTH for 1.0 ke- at code 8 at 27 C, holds it, and finds the DC
+threshold again at -20 C and 70 C from a fresh gain and trip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Baseline
+     - Gain at the CSA output
+     - Threshold
+   * - -20 C
+     - 0.3841 V
+     - 30.4 uV/e-
+     - -36 e-
+   * - 27 C
+     - 0.3862 V
+     - 29.3 uV/e-
+     - 997 e-
+   * - 70 C
+     - 0.3887 V
+     - 28.8 uV/e-
+     - 2147 e-
+
+The threshold moves by 2.18 ke- over the range, about 24 e- a degree. The
+baseline is held by VBL and moves by less than 5 mV, so most of the drift is
+the follower's gate-source voltage, which falls with temperature while VTH is
+a fixed voltage. The previous comparator gave the same drift (2.14 ke-,
+schematic, commit 12ef28d), so the comparator adds little to it. A matrix
+must therefore tune its global VTH with the temperature, or take VTH from a
+replica of the follower in the periphery, which would track it. The trim's
+range of about plus or minus 1 ke- cannot take this up.
