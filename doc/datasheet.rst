@@ -141,8 +141,19 @@ Threshold and trim
 ------------------
 
 The global VTH sets the threshold of the matrix. Each pixel's TRIM code adds
-R times an odd number of DAC units at the comparator's sources, about 144 e-
+R times an odd number of DAC units at the comparator's sources, about 150 e-
 a code at tt, and codes 7 and 8 sit half a step either side of no offset.
+
+Two thresholds are quoted. The DC threshold is the comparator's trip point
+less the baseline, over the gain, which is what the trim search measures and
+what VTH is placed for. The hit threshold is the charge of a hit that fires
+in half of the cases, as an S-curve on silicon measures it. A hit must pass
+the trip point by enough overdrive for the comparator to decide before the
+weak feedback takes it away, so the hit threshold lies above the DC one. At
+a DC threshold of 1.0 ke- (code 8, reset on, range 1) the hit threshold is
+1270 e- at tt (hit_threshold bench, extracted, commit be2234e), and 1250 to
+1268 e- over the corners on the schematic. The full charge sweep of row
+function_typical runs at a DC threshold of 600 e-.
 
 .. image:: datasheet_trim.png
 
@@ -171,10 +182,12 @@ for 1.0 ke- at code 8 (extracted, tt, the same run as the CSA plot).
 .. image:: model_scurves.png
 
 S-curves of the 8x8 matrix at a 1.0 ke- threshold before and after trim
-(model, tt, ``make matrix``; Channel model gives the run). The model's
-untrimmed spread is 145 e- rms against the 306 to 328 e- rms of the
-transistor samples above, so its S-curve before trim is too narrow
-(Channel model, Known gaps).
+(model, tt, ``make matrix`` on the previous comparator; Channel model gives
+the run). The model now weights each device's mismatch by its simulated
+sensitivity and centres its S-curves on its own firing threshold. Its
+untrimmed spread on the present comparator is 138 e- rms at tt and 154 e-
+rms at ss_cold (model bench on the schematic), and the plot has not been
+drawn again since.
 
 Timing
 ------
@@ -190,6 +203,26 @@ the corners (recovery bench, extracted). The 10 ke- range-1 hit lands
 between -468 e- (ss_cold) and +11 e- (ff_cold) of its baseline. While the reset runs, the trip point is raised by 82 mV
 at the pair's sources in range 1 and 33 mV in range 2, so the reset stops
 early by the charge that still flows after the comparator falls.
+
+Matrix supplies
+---------------
+
+Every pixel's reset source runs at all times, and between resets its current
+flows into VDUMP, so the periphery's VDUMP driver must sink it at a level
+near the CSA input's. The power bench gives 45.1 nA a pixel at tt (extracted,
+commit be2234e).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pixels
+     - VDUMP sink current
+   * - 1
+     - 45.1 nA
+   * - 64 (8 x 8)
+     - 2.88 uA
+   * - 262,144 (512 x 512)
+     - 11.8 mA
 
 Sensor leakage
 --------------
