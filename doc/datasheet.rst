@@ -53,7 +53,7 @@ Ranges
 
 The CSA output of 1 to 20 ke- hits in both ranges with the reset running at
 a 1.0 ke- range-1 threshold (extracted, tt, ``make datasheet-plots`` on
-commit 1408834). The same VTH places the range-2 threshold near 2 ke-.
+commit c80a44a). The same VTH places the range-2 threshold near 2 ke-.
 
 Electrical figures
 ------------------
@@ -141,7 +141,7 @@ Threshold and trim
 ------------------
 
 The global VTH sets the threshold of the matrix. Each pixel's TRIM code adds
-R times an odd number of DAC units at the comparator's sources, about 150 e-
+R times an odd number of DAC units at the comparator's sources, about 145 e-
 a code at tt, and codes 7 and 8 sit half a step either side of no offset.
 
 Two thresholds are quoted. The DC threshold is the comparator's trip point
