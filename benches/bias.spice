@@ -68,8 +68,8 @@ Rbsf vbsf_r VBSF 5k
 Cbsf VBSF VSS 300f
 
 * COMPARATOR BIAS
-* VBCMP: 1 uA into a 2u/2u replica, so the tail XM3 (12u/2u) sinks 6 uA and each bleeder 0.25 uA
-Bbcmp VDD vbcmp_diode i={1u*min(1, 1.1*v(VDD, VSS)/vdd)}
+* VBCMP: 1.3 uA into a 2u/2u replica, so the tail XM3 (12u/2u) sinks 7.8 uA
+Bbcmp VDD vbcmp_diode i={1.3u*min(1, 1.1*v(VDD, VSS)/vdd)}
 xmbcmp vbcmp_diode vbcmp_diode VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 rbcmp vbcmp_diode VBCMP 5k
 cbcmp VBCMP VSS 300f

@@ -491,9 +491,19 @@ hit_threshold`):
 3. Smaller loads (6u/0.75u) and second stage (1u/0.5u), with a rest clamp
    (MCL) that holds D1 about 120 mV over its trip level and tracks the
    second stage over the corners, gave +268 e- at tt, ss_cold and ss_hot and
-   +250 e- at ff_cold and ff_hot. This is the present comparator.
+   +250 e- at ff_cold and ff_hot.
+4. Within the drawn core, whose script reads its sizes from the netlist,
+   the second stage was shortened (M6 1u/0.25u), the first decision
+   inverter's PMOS narrowed (M10 0.3u) and the VBCMP reference raised from
+   1 to 1.3 uA (tail 7.8 uA, sink 0.52 uA, clamp 0.26 uA). This gave +216 e-
+   at tt, +233.5 e- at ss_cold and +198.5 e- at ff_hot, and is the present
+   comparator. A lower rest clamp cost first-stage gain about one for one
+   with the distance it saved, a 0.13 um second stage moved D1's trip level
+   next to the clamp (+1265 e- in a test deck of the comparator alone), and
+   smaller loads, clamp and sink (+198.5 e- at tt) broke the drawn core's
+   wiring, which follows sizes only for some devices.
 
-The row stays pending with that figure. The first stage's gain of 12 to 16
+The row stays pending with the figures of attempt 4. The first stage's gain of 12 to 16
 holds at every corner, so the DC offsets of the loads and second stage are
 divided as planned. What limits the hit threshold is the slew of D1 from its
 rest level with a few mV of overdrive.
@@ -506,9 +516,15 @@ under its baseline and the comparator was low at 59.5 ns at tt, and a
 1.5 ke- hit undershot by 1138 e- at 60 ns, because the mirror output lags the
 reset ramp. The raise reference went from 0.44 V to 0.66 V (82 mV in range 1,
 33 mV in range 2) and D1's capacitance was cut, which gave 53.95 ns and an
-undershoot of about 470 e- at tt. The 10 ke- hit is still low after 54 ns at
-ss_cold, ss_hot and ff_hot (55.8, 55.8 and 54.7 ns on the schematic), so the
-margin row recovery_margin is pending.
+undershoot of about 470 e- at tt. The 10 ke- hit was then still low after
+54 ns at ss_cold, ss_hot and ff_hot (55.8, 55.8 and 54.7 ns on the
+schematic). A 1.5 ke- hit at ss_hot fired 27.6 ns after its charge arrived,
+and its shortest reset of 7.7 ns, set by the 0.4 uA sink that pulls the
+decision node down, left it 1092 e- under its baseline at 60 ns on the
+extracted core, which missed the function row. The VBCMP reference of 1.3 uA
+of attempt 4 above shortens both (54.1, 54.0 and 53.1 ns at ss_cold, ss_hot
+and ff_hot on the schematic). It costs about 2 uW, and the comparator now
+draws about 8.6 uA, over the 8 uA that the plan gave it.
 
 Parked first stage fed the clamp
 --------------------------------

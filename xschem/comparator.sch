@@ -28,7 +28,7 @@ T {equal currents at the trip point, so the offset is R times the DAC current di
 T {Mirror load, M5 the diode on the INN side. D1 is the only high-gain node, gain about 15 at the trip point.} 200 -700 0 0 0.2 0.2 {}
 T {6u/0.75u: W/L 8 keeps VSG low, and the area is a compromise, because D1 sets the speed. A load offset counts about twice at the input.} 200 -680 0 0 0.2 0.2 {}
 T {about 18 kohm each, trim step 2 x 100 nA x R} 560 -290 0 0 0.2 0.2 {}
-T {6 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA} 440 -120 0 0 0.2 0.2 {}
+T {7.8 uA: pair, DAC 1.5 uA and the parked hold current 0.6 uA} 440 -120 0 0 0.2 0.2 {}
 T {100 nA units, one instance each for matching} 200 120 0 0 0.2 0.2 {}
 T {bit set steers to SRC1 and raises the threshold} 200 470 0 0 0.2 0.2 {}
 T {600 nA into SRC2 lowers the trip point by about 12 mV} 2600 120 0 0 0.2 0.2 {}
@@ -66,10 +66,10 @@ C {lab_pin.sym} 520 -630 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -570 0 1 {name=l23 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 520 -600 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {SECOND STAGE} 700 -760 0 0 0.4 0.4 {}
-T {M6 at twice the load density trips with D1 about 20 mV over D2, which keeps 0.15 V on M1 at ss 1.08 V -20 C and code 15.} 700 -700 0 0 0.2 0.2 {}
+T {M6 trips with D1 over D2, which keeps 0.15 V on M1 at ss 1.08 V -20 C and code 15. Its short L keeps the trip level of D1 near the clamp and its gate small.} 700 -700 0 0 0.2 0.2 {}
 T {Its offset and that of M9 are divided by the first-stage gain. M6 is small because D1 sets the speed.} 700 -680 0 0 0.2 0.2 {}
-T {M9 mirrors 0.4 uA from VBCMP, and draws nothing at rest, when M6 is off.} 700 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M9 mirrors 0.52 uA from VBCMP, and draws nothing at rest, when M6 is off.} 700 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -600 0 0 {name=M6 l=0.25u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -600 0 0 {name=l33 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 820 -630 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -570 0 1 {name=l35 sig_type=std_logic lab=X}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1830 -450 0 0 {name=l6230 sig_type=std_logic lab=CLAMP}
 C {lab_pin.sym} 1870 -480 0 1 {name=l6231 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 1870 -420 0 1 {name=l6232 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1870 -450 0 1 {name=l6233 sig_type=std_logic lab=VDD}
-T {0.2 uA from VBCMP} 1660 -250 0 0 0.2 0.2 {}
+T {0.26 uA from VBCMP} 1660 -250 0 0 0.2 0.2 {}
 T {THRESHOLD DAC} 200 50 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 200 0 0 {name=MU1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l89 sig_type=std_logic lab=VBDAC}

@@ -26,10 +26,10 @@ C {opin.sym} 40 -75 0 0 {name=p21 lab=PARKB}
 C {iopin.sym} 40 -60 0 0 {name=p19 lab=VDD}
 C {iopin.sym} 40 -30 0 0 {name=p20 lab=VSS}
 T {DECISION} 1200 -760 0 0 0.4 0.4 {}
-T {0.6u/1.2u: at ss and 1.08 V both devices sit near threshold at the switching point,} 1100 -680 0 0 0.2 0.2 {}
+T {0.3u/1.2u: a low switching point, so X has less to swing on a small hit. At ss and 1.08 V both devices sit near threshold there,} 1100 -680 0 0 0.2 0.2 {}
 T {and a 0.3u/0.6u pair took up to 3.8 ns to bring Y up on the reset ramp} 1100 -660 0 0 0.2 0.2 {}
 T {M12 parks X one VGS above Y after a decision, so X has little to swing on the way back.} 1100 -180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 -600 0 0 {name=l49 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1320 -630 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 -570 0 1 {name=l51 sig_type=std_logic lab=Y}
