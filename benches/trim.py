@@ -250,18 +250,6 @@ def calibration(time, out, follower):
     return base_out, float(gain_out), base_follower, float(gain_follower)
 
 
-def crossings(time, values, level):
-    """Times at which the values cross the level upward and downward, interpolated."""
-    above = values > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    rises, falls = [], []
-    for index in edges:
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        moment = float(time[index] + fraction * (time[index + 1] - time[index]))
-        (rises if above[index + 1] else falls).append(moment)
-    return rises, falls
-
-
 def shift_at(segment, moment):
     """vshift on the segment's ramp at that moment."""
     if moment <= segment.peak:
@@ -281,7 +269,7 @@ def segment_trip(time, hit, out, segment, half):
     level_at = lambda moment: float(np.interp(moment, time, out))  # noqa: E731
     if np.interp(segment.rise, time, hit) > half:
         return "below", level_at(segment.rise), segment.low
-    rises, falls = crossings(time[during], hit[during], half)
+    rises, falls = spice.crossings(time[during], hit[during], half)
     if not rises and not falls:
         return "above", level_at(segment.peak), segment.high
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:
@@ -308,7 +296,7 @@ def recovery(time, hit, out, base_out, gain_out, half):
     """Comparator-low time (ns) and residual (e-) of the 10 ke- hit, as the recovery bench measures them."""
     if time[-1] < HIT_END:
         raise SearchError(f"the recovery run stops at {time[-1] * 1e9:.1f} ns")
-    rises, falls = crossings(time, hit, half)
+    rises, falls = spice.crossings(time, hit, half)
     rises = [moment for moment in rises if moment >= ARRIVAL]
     if not rises:
         raise SearchError("the 10 ke- hit never made HIT rise")

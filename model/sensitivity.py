@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from model import mismatch
+from model import mismatch, spice
 
 SELECTOR = "mmsel"
 OFFSET = 1e-3  # V on a gate
@@ -323,17 +323,6 @@ def level_at(segment, moment):
     return segment.low + min(max(fraction, 0.0), 1.0) * (segment.high - segment.low)
 
 
-def crossings(time, values, level):
-    above = values > level
-    edges = np.flatnonzero(above[1:] != above[:-1])
-    rises, falls = [], []
-    for index in edges:
-        fraction = (level - values[index]) / (values[index + 1] - values[index])
-        moment = float(time[index] + fraction * (time[index + 1] - time[index]))
-        (rises if above[index + 1] else falls).append(moment)
-    return rises, falls
-
-
 def segment_trip(time, hit, values, segment, half, max_split):
     """Mean of the values at HIT's rise and at its fall on one ramp, that
     takes HIT up and back down, and the distance between the two."""
@@ -343,7 +332,7 @@ def segment_trip(time, hit, values, segment, half, max_split):
         raise SensitivityError(f"{name} holds too few samples")
     if np.interp(segment.rise, time, hit) > half:
         raise SensitivityError(f"HIT is high at the start of {name}, so its trip point lies under it")
-    rises, falls = crossings(time[during], hit[during], half)
+    rises, falls = spice.crossings(time[during], hit[during], half)
     if not rises:
         raise SensitivityError(f"the trip point of {name} lies over it")
     if len(rises) != 1 or len(falls) != 1 or not rises[0] < falls[0]:

@@ -115,3 +115,15 @@ def read_values(text, key, count):
     if len(values) != count or not all(np.isfinite(values)):
         raise SimulationError(f"line {key!r} has {len(values)} values, expected {count}")
     return values
+
+
+def crossings(time, values, level):
+    """Times at which the values cross the level upward and downward, interpolated."""
+    above = values > level
+    edges = np.flatnonzero(above[1:] != above[:-1])
+    rises, falls = [], []
+    for index in edges:
+        fraction = (level - values[index]) / (values[index + 1] - values[index])
+        moment = float(time[index] + fraction * (time[index + 1] - time[index]))
+        (rises if above[index + 1] else falls).append(moment)
+    return rises, falls

@@ -73,7 +73,7 @@ def test_peak_between_coarse_samples(trim):
 
 def test_crossings_take_both_edges(trim):
     time, hit, out = hit_pulse(25e-9, 70e-9)
-    rises, falls = trim.crossings(time, hit, 0.6)
+    rises, falls = trim.spice.crossings(time, hit, 0.6)
     assert rises == [pytest.approx(25e-9, abs=0.1e-9)]
     assert falls == [pytest.approx(70e-9, abs=0.1e-9)]
 
