@@ -104,7 +104,9 @@ def main():
     platform = pathlib.Path(flow_home) / "platforms" / PLATFORM
     constraints = ROOT / "flow" / f"{DESIGN}.sdc"
 
-    environment = dict(os.environ)
+    # The stock flow is not safe to run in parallel, so it must not join the
+    # job server of a make that started the sign-off.
+    environment = {key: value for key, value in os.environ.items() if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     run(["make", "-C", flow_home, f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", f"PROJECT_ROOT={ROOT}",
          f"WORK_HOME={orfs}", "NUM_CORES=2", "finish"], work / "flow.log", environment)
 

@@ -50,9 +50,13 @@ class Device:
 
     @property
     def group(self):
-        """Cell, gate (or first terminal), drain (or second terminal) and kind:
-        a diode load and the second stage that it drives are apart."""
-        return (self.cell, self.gate, self.nets[0] if self.kind in MOS.values() else self.nets[1], self.kind)
+        """Cell, gate (or first terminal), channel nets (or second terminal)
+        and kind: a diode load and the second stage that it drives are apart.
+        An extracted finger may have its drain and source either way round,
+        so the channel nets are taken in order of name."""
+        if self.kind in MOS.values():
+            return (self.cell, self.gate, "/".join(sorted((self.nets[0], self.nets[2]))), self.kind)
+        return (self.cell, self.gate, self.nets[1], self.kind)
 
     @property
     def unit(self):
@@ -152,8 +156,9 @@ def perturbed(netlist, offsets):
 
 
 def output_net(netlist, cell):
-    """The cell's output port: a drain of some MOS of the cell, and never
-    one's gate, source or bulk."""
+    """The cell's output port: a drain or source of some MOS of the cell, and
+    never one's gate or bulk. An extracted netlist may give the output as a
+    finger's source, as the extractor orders a finger's terminals itself."""
     roles = {}
     ports = None
     current = None
@@ -174,10 +179,10 @@ def output_net(netlist, cell):
                     roles.setdefault(net.lower(), set()).add(role)
     if ports is None:
         raise SensitivityError(f"the netlist has no subcircuit {cell}")
-    found = [port for port in ports if roles.get(port) == {"d"}]
+    found = [port for port in ports if roles.get(port) and roles[port] <= {"d", "s"}]
     if len(found) != 1:
-        raise SensitivityError(f"{cell} has {len(found)} ports that only drains reach ({', '.join(found)}), "
-                               "expected its one output")
+        raise SensitivityError(f"{cell} has {len(found)} ports that only channel terminals reach "
+                               f"({', '.join(found)}), expected its one output")
     return ports.index(found[0])
 
 

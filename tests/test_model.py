@@ -281,7 +281,20 @@ def test_variance_adds_by_group_in_both_orders(order):
     weights = dict(zip((1, 2), order))
     groups = sensitivity.variances(found, weights, {"nmos": 0.004})
     assert sorted(groups.values()) == pytest.approx([(0.004 * 1.0) ** 2, (0.004 * 3.0) ** 2])
-    assert max(groups, key=groups.get)[2] == ("d" if order[0] == 3.0 else "x")
+    assert max(groups, key=groups.get)[2] == ("d/s" if order[0] == 3.0 else "s/x")
+
+
+def test_fingers_with_drain_and_source_swapped_share_a_group():
+    found = mos_devices(2)
+    found[1].nets = (found[0].nets[2], found[0].nets[1], found[0].nets[0], found[0].nets[3])
+    groups = sensitivity.variances(found, {1: 1.0, 2: 1.0}, {"nmos": 0.004})
+    assert len(groups) == 1
+
+
+def test_output_given_as_an_extracted_source_is_found(netlist):
+    swapped = netlist.replace("XM9 X VBCMP VSS VSS", "XM9 VSS VBCMP X VSS")
+    assert swapped != netlist
+    assert sensitivity.output_net(swapped, "comparator") == sensitivity.output_net(netlist, "comparator")
 
 
 def test_sweep_with_a_missing_point_fails():
