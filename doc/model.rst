@@ -187,6 +187,15 @@ together 0.5 % and the DAC units under 0.1 %.
    * - present (mirror load), ss_cold
      - 154
      - 135 (19 samples)
+   * - present, drawn core, tt
+     - 159
+     -
+   * - present, drawn core, ss_cold
+     -
+     - 235.8 (40 samples, CI of commit ff11a40)
+   * - present, drawn core, ss_hot
+     - 174
+     - 234.3 (40 samples, CI of commit ff11a40)
 
 The previous comparator's rows come from hand runs of the bench on its
 netlist of commit c8c605f. The present comparator's rows come from
@@ -195,6 +204,18 @@ netlist of commit c8c605f. The present comparator's rows come from
 --schematic``, in which sample 15 stopped with a timestep too small in the
 trim search. Nineteen samples put the spread between 103 and 197 e- rms at
 95 % confidence.
+
+The rows of the drawn core come from the CI run of commit ff11a40, with
+the comparator's final sizes (second stage 1u/0.25u, VBCMP reference
+1.3 uA), and from ``signoff sim signoff/pixel.toml model --corner
+tt,ss_hot`` on commit 3e456cc, whose circuits are the same. On the drawn
+core the model is 26% under the trim bench at ss_hot, outside the 15% that
+we aim at, while on the schematic of the first mirror-loaded cut it was
+within 14% at ss_cold. We have not found the cause. The extracted netlist
+draws its mismatch per finger and in another order than the schematic, so
+the two trim runs are different draws, but 40 samples leave only about 11%
+of statistical doubt. The model's weights were not checked against the
+samples of the drawn core.
 
 We also read each sample's threshold from its own draws. The ``delvto`` of
 every MOS, printed from the sample's deck, times the weights of the ss_cold
