@@ -45,7 +45,7 @@ Rbd vdump_r VDUMP 5k
 Cbd VDUMP VSS 300f
 
 * feedback source, replica is 10 copies of the elbias PMOS at 30 nA for 3 nA
-XMBI vbifb_r vbifb_r VDD VDD sg13_lv_pmos w=0.3u l=4u ng=1 m=10
+XMBI vbifb_r vbifb_r VDD VDD sg13_lv_pmos w=0.6u l=8u ng=1 m=10
 Bbi vbifb_r VSS i={30n*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rbi vbifb_r VBIFB 5k
 Cbi VBIFB VSS 300f
@@ -57,7 +57,7 @@ Cbl VBL VSS 300f
 
 * feedback gate, replica is 10 copies of the elbias NMOS at 30 nA, source on VBL
 Bfb VDD vfb_r i={30n*min(1, 1.1*v(VDD, VSS)/vdd)}
-XMBF vfb_r vfb_r VBL VSS sg13_lv_nmos w=0.5u l=4u ng=1 m=10
+XMBF vfb_r vfb_r VBL VSS sg13_lv_nmos w=1u l=8u ng=1 m=10
 Rfb vfb_r VFB 5k
 Cfb VFB VSS 300f
 

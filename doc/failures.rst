@@ -569,3 +569,18 @@ Model's sensitivity weights
   model's ramp decks are tried with three integration settings in turn. The
   trim search does the same, after one of 20 ss_cold samples stopped under
   the trapezoidal rule.
+
+Untrimmed spread over its budget
+--------------------------------
+
+With the mirror-loaded comparator the untrimmed spread came down from 328 to
+235.8 e- rms at ss_cold and 234.3 e- rms at ss_hot (40 samples, CI run of
+commit ff11a40), still over the own limit of 220 e- rms. The model's weights
+put about a quarter of the variance in the feedback device M_fb, whose
+offset moves the baseline one for one, and a tenth in the I_FB source. Both
+were drawn at minimum area for their lengths (0.5u/4u and 0.3u/4u). They are
+now 1u/8u and 0.6u/8u, with their bias replicas alike, four times the gate
+area, and a hand run of the trim bench at ss_cold (40 samples, `signoff sim
+signoff/pixel.toml trim --corner ss_cold --samples 40`) gave 191.3 e- rms.
+The larger I_FB gate raised the ENC at ss_hot from 138 to 147 e- rms, and
+the range-1 gain there rose from 27.0 to 27.6 uV/e-.
