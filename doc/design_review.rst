@@ -266,7 +266,10 @@ fix and the row that now covers each finding.
      - The gain of E1 divides the load and second-stage offsets (a 10 mV gate
        offset now moves the trip point 10 mV on the pair, 18 to 19 mV on a
        load and 0.6 mV on the second stage, DC sweeps at ss_cold and ss_hot).
-       The model weights each device group by a simulated DC sensitivity.
+       The feedback device M_fb and the I_FB source, which held about a
+       third of the remaining variance, are drawn at four times their gate
+       area. The model weights each device group by a simulated DC
+       sensitivity.
      - row untrimmed_spread (at most 220 e- rms, 40 samples at ss_cold and
        ss_hot); stretch row model_spread beside it
    * - E3
