@@ -13,16 +13,14 @@ RSTEN, MASK) are written through a shift chain across the 8x8 matrix.
 
 Each figure below is marked by where it comes from:
 
-- schematic: every cell on its schematic, ``signoff sim signoff/pixel.toml
-  BENCH --corner tt --schematic`` on commit 47ec1e5;
 - extracted: the csa and comparator cores extracted from their layouts by
   Magic, the other cells on their schematics, from the CI run of commit
-  47ec1e5 (``signoff run signoff/pixel.toml``), which covers tt, ss and ff at
-  1.08 and 1.32 V, -20 and 70 C;
+  0200312 (``signoff run signoff/pixel.toml``), which covers tt, ss and ff at
+  1.08 and 1.32 V, -20 and 70 C, unless a figure names another run;
 - model: the Python model of the channel, fitted on transistor runs at the
-  same corner (Channel model). Its 5 ke- range-1 peak lies within 0.57 % of
-  the transistors' at tt and within 2.01 % at every corner (worst ss_hot,
-  limit 5 %, CI run of commit 0f0e6a6).
+  same corner (Channel model). Its 5 ke- range-1 peak lies within 1.42 % of
+  the transistors' at tt and within 2.06 % at every corner (worst ss_cold,
+  limit 5 %, the same CI run).
 
 Ranges
 ------
@@ -40,14 +38,14 @@ Ranges
      - low
      - Cf1
      - 1 to 10 ke-
-     - 29.3 uV/e-
-     - 27.0 uV/e- (ss_hot), limit at least 25
+     - 29.9 uV/e-
+     - 27.6 uV/e- (ss_hot), limit at least 25
    * - 2
      - high
      - Cf1 and Cf2
      - up to 20 ke-
-     - 14.1 uV/e- (0.482 of range 1)
-     - ratio 0.479 (ff_cold), limits 0.45 to 0.55
+     - 14.3 uV/e- (0.478 of range 1)
+     - ratio 0.477 (ff_cold), limits 0.45 to 0.55
 
 .. image:: datasheet_csa.png
 
@@ -58,76 +56,69 @@ commit c80a44a). The same VTH places the range-2 threshold near 2 ke-.
 Electrical figures
 ------------------
 
+Every figure comes from the CI run of commit 0200312, with the csa and
+comparator cores extracted and the other cells on their schematics.
+
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Limit
-     - tt schematic
-     - tt extracted
-     - Worst, extracted (corner)
+     - tt
+     - Worst (corner)
    * - Range-1 gain, 5 ke-
      - at least 25 uV/e-
-     - 33.4
-     - 29.3
-     - 27.0 (ss_hot)
+     - 29.9
+     - 27.6 (ss_hot)
    * - Range-2 over range-1 gain
      - 0.45 to 0.55
-     - 0.472
-     - 0.482
-     - 0.479 (ff_cold)
+     - 0.478
+     - 0.477 (ff_cold)
    * - ENC, range 1, reset off (from .noise)
      - at most 180 e- rms
-     - 130
-     - 130
-     - 139 (ss_hot)
+     - 138
+     - 147 (ss_hot)
    * - Comparator low after a 10 ke- range-1 hit
      - at most 60 ns
-     - 53.7
-     - 54.8
-     - 58.1 (ss_cold)
+     - 53.9
+     - 55.7 (ss_cold)
    * - CSA output from baseline 60 ns after that hit
      - at most 1000 e-
-     - 177
-     - 56
-     - 171 (ss_hot)
+     - 227
+     - 532 (ss_hot)
    * - Loop phase margin, range 1 and range 2
      - at least 50 deg
-     - 76.4, 61.9
-     - 77.5, 62.7
-     - 76.0, 60.3 (ss_cold)
+     - 79.6, 65.3
+     - 77.9 (ff_cold), 63.1 (ss_cold)
    * - Start-up from either rail, reset defaults
      - at most 20 us
-     - 6.02
-     - 6.02
-     - 6.98 (ss_cold)
+     - 7.72
+     - 8.78 (ss_cold)
    * - Power at rest
      - at most 50 uW (tt)
-     - 45.8
-     - 45.8
+     - 41.1
      - tt only
-   * - Hot pixel, masked with RSTEN low
+   * - Hot pixel, masked with RSTEN low, four thresholds
      - at most 50 uW (tt)
-     - 44.2
-     - 44.4
+     - 40.5
      - tt only
+   * - Hit threshold less DC threshold, 1.0 ke-, code 8
+     - within 150 e- (own)
+     - 170
+     - 190 (ss_cold), missed
    * - Time walk, 2 to 10 ke- at 1.0 ke- (stretch)
      - at most 12 ns
-     - 8.1
-     - 9.5
-     - 10.5 (ss_hot)
+     - 7.6
+     - 8.7 (ss_hot)
    * - Peak nonlinearity, 10 ke- range 1 and 20 ke- range 2
      - at most 10 %
-     - 2.9
-     - 3.3
-     - 4.5 (ss_cold)
+     - 4.4
+     - 4.7 (ff_cold)
    * - Missed hits, 1.5 to 10 ke- range 1, 5 and 20 ke- range 2
-     - 0
      - 0
      - 0
      - 0 (every corner)
    * - Missed hits, 1 to 10 ke- range 1, 2 to 20 ke- range 2
-     - 0
      - 0
      - 0
      - tt only
@@ -151,8 +142,8 @@ in half of the cases, as an S-curve on silicon measures it. A hit must pass
 the trip point by enough overdrive for the comparator to decide before the
 weak feedback takes it away, so the hit threshold lies above the DC one. At
 a DC threshold of 1.0 ke- (code 8, reset on, range 1) the hit threshold is
-1270 e- at tt (hit_threshold bench, extracted, commit be2234e), and 1250 to
-1268 e- over the corners on the schematic. The full charge sweep of row
+1170 e- at tt and 1170 to 1190 e- over the corners (CI run of commit
+0200312). The full charge sweep of row
 function_typical runs at a DC threshold of 600 e-.
 
 .. image:: datasheet_trim.png
@@ -167,17 +158,25 @@ for 1.0 ke- at code 8 (extracted, tt, the same run as the CSA plot).
      - ss_cold (extracted)
      - ss_hot (extracted)
    * - Untrimmed spread, 40 mismatch samples
-     - 328 e- rms
-     - 306 e- rms
+     - 191.3 e- rms
+     - 186.1 e- rms
    * - Worst trimmed error from 1.0 ke-
-     - 75 e-
-     - 85 e-
+     - 83 e-
+     - 90 e-
    * - Codes used
-     - 3 to 11
-     - 4 to 11
+     - 5 to 10
+     - 5 to 9
    * - Samples within 150 e- (limit 38 of 40)
      - 40 of 40
      - 40 of 40
+   * - 10 ke- hit at the trimmed code, latest comparator fall (limit 60 ns)
+     - 58.1 ns
+     - 57.3 ns
+   * - Same, largest distance from baseline at 60 ns (limit 1 ke-)
+     - 680 e-
+     - 851 e-
+
+The trim figures come from the same CI run, 40 samples at each corner.
 
 .. image:: model_scurves.png
 
@@ -185,9 +184,9 @@ S-curves of the 8x8 matrix at a 1.0 ke- threshold before and after trim
 (model, tt, ``make matrix`` on the previous comparator; Channel model gives
 the run). The model now weights each device's mismatch by its simulated
 sensitivity and centres its S-curves on its own firing threshold. Its
-untrimmed spread on the present comparator is 138 e- rms at tt and 154 e-
-rms at ss_cold (model bench on the schematic), and the plot has not been
-drawn again since.
+untrimmed spread on the present comparator is 131.6 e- rms at tt and
+149.6 e- rms at ss_cold (CI run of commit 0200312), about a fifth under the
+trim bench's, and the plot has not been drawn again since.
 
 Timing
 ------
@@ -198,9 +197,9 @@ HIT's delay after the charge arrives against the charge, range 1 at a 1.0 ke-
 threshold and range 2 at the same VTH (extracted, tt, the same run as the CSA
 plot). The model's time walk over 1 to 20 ke- is in Channel model.
 
-The reset starts 15.0 ns after HIT rises at tt, and 14.9 to 15.4 ns over
-the corners (recovery bench, extracted). The 10 ke- range-1 hit lands
-between -468 e- (ss_cold) and +11 e- (ff_cold) of its baseline. While the reset runs, the trip point is raised by 82 mV
+The reset starts 15.1 ns after HIT rises at tt, and 15.0 to 15.5 ns over
+the corners (recovery bench, CI run of commit 0200312). The 10 ke- range-1
+hit lands between -311 e- (ff_hot) and +8 e- (ss_hot) of its baseline. While the reset runs, the trip point is raised by 82 mV
 at the pair's sources in range 1 and 33 mV in range 2, so the reset stops
 early by the charge that still flows after the comparator falls.
 
@@ -295,8 +294,11 @@ defaults:
      - 1
      - HIT held low
 
-A hot pixel is written masked with RSTEN low. Its comparator then parks at a
-rail and the channel draws 44.4 uW at tt (extracted), within the power limit.
+A hot pixel is written masked with RSTEN low. The first stage's output is
+then pulled to VDD, so the second stage is off whatever the threshold, and
+the channel draws at most 40.5 uW at tt with its threshold 0.5 ke- over its
+baseline, at it, 0.5 ke- or 2 ke- under it (CI run of commit 0200312),
+within the power limit.
 
 The register's figures come from the CI run of commit 0f0e6a6: the
 self-checking bench in Icarus around a reference model (970 checks of all

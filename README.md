@@ -51,79 +51,77 @@ whatever the threshold, and the channel draws no more than at rest.
 The table gives every row of the specification and of our own
 configuration, at the typical corner (tt, 1.2 V, 27 C) and at the worst of
 the five corners (tt, and ss and ff at 1.08 V and 1.32 V, -20 C and 70 C).
-Every figure comes from the CI run of commit ff11a40 (.ci/run in a fresh
-clone with an empty HOME, 1584 s on this machine's 8 cores), with the csa
-and comparator cores extracted from their layouts by Magic. The other four
-cells are still schematics, so signoff labels these rows "on the schematic".
-That run did not finish the model and flow rows, whose benches it stopped
-on (see Design failures), and their figures come from `signoff sim` of
-commit 3e456cc at the corners named.
+Every figure comes from the CI run of commit 0200312 (.ci/run in a fresh
+clone with an empty HOME, 1757 s on this machine's 8 cores, SIGNOFF PASS
+for csa and comparator and SIGNOFF OPEN for pixel), with the csa and
+comparator cores extracted from their layouts by Magic. The other four
+cells are still schematics, so signoff labels these rows "on the
+schematic".
 
 | Row | Limit | tt | Worst (corner) | Margin |
 |---|---|---|---|---|
-| Range-1 gain at the CSA output, 5 ke- | at least 25 uV/e- | 29.4 | 27.0 (ss_hot) | 2.0 uV/e- |
-| Range-2 gain over range-1 gain | 0.45 to 0.55 | 0.481 | 0.479 (ff_cold) | 0.029 |
-| ENC, range 1, reset off (from .noise) | at most 180 e- rms | 129 | 138 (ss_hot) | 42 e- |
-| ENC stretch goal | at most 120 e- rms | 129 | 138 (ss_hot) | missed by 18 e- |
-| Comparator low after a 10 ke- hit | at most 60 ns | 53.4 | 55.2 (ss_cold) | 4.8 ns |
-| Same, own margin row | at most 54 ns | 53.4 | 55.2 (ss_cold) | missed by 1.2 ns (pending) |
-| CSA output from baseline at 60 ns | at most 1000 e- | 240 | 484 (ss_hot) | 516 e- |
-| Loop phase margin, range 1 | at least 50 deg | 77.5 | 76.0 (ss_cold) | 26 deg |
-| Loop phase margin, range 2 | at least 50 deg | 62.7 | 60.3 (ss_cold) | 10 deg |
-| Start-up from either rail, reset configuration | at most 20 us | 6.02 | 6.98 (ss_cold) | 13 us |
+| Range-1 gain at the CSA output, 5 ke- | at least 25 uV/e- | 29.9 | 27.6 (ss_hot) | 2.6 uV/e- |
+| Range-2 gain over range-1 gain | 0.45 to 0.55 | 0.478 | 0.477 (ff_cold) | 0.027 |
+| ENC, range 1, reset off (from .noise) | at most 180 e- rms | 138 | 147 (ss_hot) | 33 e- |
+| ENC stretch goal | at most 120 e- rms | 138 | 147 (ss_hot) | missed by 27 e- |
+| Comparator low after a 10 ke- hit | at most 60 ns | 53.9 | 55.7 (ss_cold) | 4.3 ns |
+| Same, own margin row | at most 54 ns | 53.9 | 55.7 (ss_cold) | missed by 1.7 ns (pending) |
+| CSA output from baseline at 60 ns | at most 1000 e- | 227 | 532 (ss_hot) | 468 e- |
+| Loop phase margin, range 1 | at least 50 deg | 79.6 | 77.9 (ff_cold) | 28 deg |
+| Loop phase margin, range 2 | at least 50 deg | 65.3 | 63.1 (ss_cold) | 13 deg |
+| Start-up from either rail, reset configuration | at most 20 us | 7.72 | 8.78 (ss_cold) | 11 us |
 | Trim yield, 40 mismatch samples within 150 e- of 1.0 ke- | at least 0.95 | | 1.0 (ss_cold and ss_hot) | 2 samples |
-| Untrimmed spread, 40 samples (own) | at most 220 e- rms | | 235.8 (ss_cold) | missed by 16 e- (pending) |
-| 10 ke- hit at the trimmed code, every sample low by (own) | at most 60 ns | | 57.7 (ss_cold) | 2.3 ns |
-| Same, every sample back within (own) | at most 1000 e- | | 818 (ss_hot) | 182 e- |
+| Untrimmed spread, 40 samples (own) | at most 220 e- rms | | 191.3 (ss_cold) | 28.7 e- |
+| 10 ke- hit at the trimmed code, every sample low by (own) | at most 60 ns | | 58.1 (ss_cold) | 1.9 ns |
+| Same, every sample back within (own) | at most 1000 e- | | 851 (ss_hot) | 149 e- |
 | Power at rest | at most 50 uW | 41.1 | tt only | 8.9 uW |
-| Time walk, 2 to 10 ke- at 1.0 ke- (stretch) | at most 12 ns | 7.7 | 8.9 (ss_hot) | 3.1 ns |
+| Time walk, 2 to 10 ke- at 1.0 ke- (stretch) | at most 12 ns | 7.6 | 8.7 (ss_hot) | 3.3 ns |
 | Missed hits, 1.5 to 10 ke- and 5, 20 ke- | 0 | 0 | 0 (every corner) | |
-| Peak nonlinearity, 10 ke- and 20 ke- | at most 10 % | 3.6 | 4.1 (ff_cold) | 6.0 % |
+| Peak nonlinearity, 10 ke- and 20 ke- | at most 10 % | 4.4 | 4.7 (ff_cold) | 5.3 % |
 | Missed hits, 1 to 10 ke- and 2 to 20 ke- | 0 | 0 | tt only | |
-| Hit threshold less DC threshold, 1.0 ke- at code 8 (own) | -150 to 150 e- | 230 | 250 (ss_cold, ss_hot) | missed by 100 e- (pending) |
-| Feedthrough of the reset switch's edges (own) | -300 to 300 e- | 113 | 233 (ff_cold) | 67 e- |
+| Hit threshold less DC threshold, 1.0 ke- at code 8 (own) | -150 to 150 e- | 170 | 190 (ss_cold, ss_hot) | missed by 40 e- (pending) |
+| Feedthrough of the reset switch's edges (own) | -300 to 300 e- | 12 | -194 (ss_cold) | 106 e- |
 | 1.5 ke- hit with a 400 e- dip fires once (own) | exactly 1 | 1 | 1 (every corner) | |
 | RANGE written both ways with no hit, HIT rises (own) | 0 | 0 | 0 (every corner) | |
 | Hot pixel, masked with RSTEN low, at four thresholds (own) | at most 50 uW | 40.5 | tt only | 9.5 uW |
 | 1.5 ke- dip case 2 us after a long decision fires once (own) | exactly 1 | | 1 (ss_cold only) | |
-| Hold switch gate while that hit waits (own) | -0.3 to 0.2 V | | -2.6 mV (ss_cold only) | |
+| Hold switch gate while that hit waits (own) | -0.3 to 0.2 V | | -2.3 mV (ss_cold only) | |
 | First-stage gain of the drawn comparator (own) | at least 10 | 13.4 | 10.08 (ff_hot) | 0.08 |
 | Drawn comparator decisions at codes 0, 8 and 15 | 0 wrong | 0 | 0 (every corner) | |
-| Drawn csa range-1 gain | at least 25 uV/e- | 28.5 | 26.2 (ss_hot) | 1.2 uV/e- |
-| Model's 5 ke- range-1 peak against the transistors | at most 5 % | 0.26 | 1.86 (ss_hot) | 3.1 % |
+| Drawn csa range-1 gain | at least 25 uV/e- | 29.1 | 26.8 (ss_hot) | 1.8 uV/e- |
+| Model's 5 ke- range-1 peak against the transistors | at most 5 % | 1.42 | 2.06 (ss_cold) | 2.9 % |
 | Configuration logic, self-checking bench failures | 0 | 0 | RTL, no corner | |
 | Configuration logic, outputs unknown after reset | 0 | 0 | RTL, no corner | |
 | Routed configuration logic, setup slack | at least 0 ns | 16.87 | slow and fast, 5% derate | 16.87 ns |
 | Routed configuration logic, hold slack | at least 0 ns | 0.103 | slow and fast, 5% derate | 0.103 ns |
 | Routed configuration logic, routing and antenna violations | 0 | 0 | | |
 
-The model row was run at tt and ss_hot, and the flow rows once, for this
-table. The trim rows take 40 samples at ss_cold and at ss_hot. Every sample
-trims to within 96 e- of 1.0 ke-, with codes 4 to 11 at ss_cold and 4 to 10
-at ss_hot, and the untrimmed threshold has a spread of 235.8 e- rms at
-ss_cold and 234.3 e- rms at ss_hot (328 and 306 e- rms with the previous
-comparator). Each sample places VTH itself on the mismatch-free channel of
-its corner. The model gives an untrimmed spread of 159 e- rms at tt and
-174 e- rms at ss_hot, about a quarter under the trim bench's (doc/model.rst).
+The trim rows take 40 samples at ss_cold and at ss_hot. Every sample trims
+to within 90 e- of 1.0 ke-, with codes 5 to 10 at ss_cold and 5 to 9 at
+ss_hot, and the untrimmed threshold has a spread of 191.3 e- rms at ss_cold
+and 186.1 e- rms at ss_hot (328 and 306 e- rms with the previous comparator).
+Each sample places VTH itself on the mismatch-free channel of its corner,
+and a sample took 50 s on average in that run. The model gives an untrimmed
+spread of 149.6 e- rms at ss_cold and 145.4 e- rms at ss_hot, about a fifth
+under the trim bench's (doc/model.rst).
 
 Two thresholds matter to a user. The DC threshold, the comparator's trip
 point less the baseline over the gain, is what the benches place VTH for and
 what the trim search measures. The hit threshold, the charge at which half
-of the hits fire, lies 210 to 250 e- above it, because a hit must pass the
+of the hits fire, lies 170 to 190 e- above it, because a hit must pass the
 trip point by a few mV for the comparator to decide before the weak feedback
 takes the hit away. At a DC threshold of 1.0 ke- a hit therefore needs about
-1.23 ke- at tt. The full charge sweep of row function_typical runs at a DC
+1.17 ke- at tt. The full charge sweep of row function_typical runs at a DC
 threshold of 600 e-. The threshold moves by about 24 e- a degree at a fixed
 VTH (doc/corners.rst), so the global VTH must follow the temperature.
 
-`signoff/pending` lists the rows that are not met: the hit threshold, the
-own recovery margin of 54 ns and the untrimmed spread of 220 e- rms, each
-with its best figure, and the follower fault that the lower power no longer
-catches. The stretch goal of 120 e- rms ENC is missed at every corner but
-ff_cold. The channel's behaviour at the crossings of supply, temperature
-and passives and against sensor leakage is recorded in doc/corners.rst (on
-the previous comparator), the model's matrix figures in doc/model.rst, and
-both ranges in the datasheet (doc/datasheet.rst).
+`signoff/pending` lists what is not met: the hit threshold and the own
+recovery margin of 54 ns, each with its best figure, and the follower fault
+that the lower power no longer catches. The stretch goal of 120 e- rms ENC
+is missed at every corner. The channel's behaviour at the crossings of
+supply, temperature and passives and against sensor leakage is recorded in
+doc/corners.rst (on the previous comparator), the model's matrix figures in
+doc/model.rst, and both ranges in the datasheet (doc/datasheet.rst).
 
 ## Blocks
 
