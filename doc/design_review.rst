@@ -253,7 +253,7 @@ fix and the row that now covers each finding.
      - serious
      - A PMOS mirror load with a rest clamp on its output and a PMOS second
        stage into a 0.52 uA sink. The first stage's gain is 12 to 16 at every
-       corner. The hit threshold came down to about 200 to 235 e- over the DC
+       corner. The hit threshold came down to about 170 to 190 e- over the DC
        threshold, which still misses the own row of 150 e- after four
        recorded attempts (Design failures, "Hit threshold over its DC
        threshold"). The README and datasheet quote both thresholds.

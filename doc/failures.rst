@@ -503,7 +503,10 @@ hit_threshold`):
    smaller loads, clamp and sink (+198.5 e- at tt) broke the drawn core's
    wiring, which follows sizes only for some devices.
 
-The row stays pending with the figures of attempt 4. The first stage's gain of 12 to 16
+The larger feedback device and I_FB source of "Untrimmed spread over its
+budget" below moved the hit threshold further, to 170 e- at tt, ff_cold and
+ff_hot and 190 e- at ss_cold and ss_hot (CI run of commit 0200312), and the
+row stays pending with those figures. The first stage's gain of 12 to 16
 holds at every corner, so the DC offsets of the loads and second stage are
 divided as planned. What limits the hit threshold is the slew of D1 from its
 rest level with a few mV of overdrive.
@@ -523,7 +526,9 @@ and its shortest reset of 7.7 ns, set by the 0.4 uA sink that pulls the
 decision node down, left it 1092 e- under its baseline at 60 ns on the
 extracted core, which missed the function row. The VBCMP reference of 1.3 uA
 of attempt 4 above shortens both (54.1, 54.0 and 53.1 ns at ss_cold, ss_hot
-and ff_hot on the schematic). It costs about 2 uW, and the comparator now
+and ff_hot on the schematic). With the drawn core and the larger feedback
+device the 10 ke- hit is low after 55.7, 55.6 and 55.2 ns at those corners
+(CI run of commit 0200312), so the margin row recovery_margin is pending. It costs about 2 uW, and the comparator now
 draws about 8.6 uA, over the 8 uA that the plan gave it.
 
 Parked first stage fed the clamp
