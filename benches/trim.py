@@ -250,15 +250,6 @@ def calibration(time, out, follower):
     return base_out, float(gain_out), base_follower, float(gain_follower)
 
 
-def shift_at(segment, moment):
-    """vshift on the segment's ramp at that moment."""
-    if moment <= segment.peak:
-        fraction = (moment - segment.rise) / (segment.peak - segment.rise)
-    else:
-        fraction = (segment.end - moment) / (segment.end - segment.peak)
-    return segment.low + min(max(fraction, 0.0), 1.0) * (segment.high - segment.low)
-
-
 def segment_trip(time, hit, out, segment, half):
     """(kind, CSA output, vshift) of one ramp. A trip under the window reads
     below with the output at the low end, one over it above with the output
@@ -279,7 +270,7 @@ def segment_trip(time, hit, out, segment, half):
     if abs(up - down) > MAX_SPLIT:
         raise SearchError(f"code {segment.code} trips {(up - down) * 1e3:.2f} mV apart rising and falling, "
                           "so the ramp is not slow enough to stand for a DC sweep")
-    return "trip", (up + down) / 2, (shift_at(segment, rises[0]) + shift_at(segment, falls[0])) / 2
+    return "trip", (up + down) / 2, (spice.level_at(segment, rises[0]) + spice.level_at(segment, falls[0])) / 2
 
 
 def ramp_trips(time, hit, out, segments, half):
@@ -314,14 +305,10 @@ def recovery(time, hit, out, base_out, gain_out, half):
 # NODESET
 def read_nodes(text):
     """Node voltages of a wrnodev file: {name: volts}."""
-    nodes = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})\s*", line)
-        if not match:
-            raise SearchError(f"unreadable node line: {line[:60]!r}")
-        nodes[match[1]] = float(match[2])
+    try:
+        nodes = {node: float(volts) for node, volts in spice.node_voltages(text)}
+    except spice.SimulationError as error:
+        raise SearchError(str(error)) from error
     if not nodes:
         raise SearchError("the twin wrote no node voltages")
     return nodes

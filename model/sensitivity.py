@@ -319,15 +319,6 @@ def ramp_sources(segments):
     return pwl(ramp), pwl(point)
 
 
-def level_at(segment, moment):
-    """The ramped source at that moment of its segment."""
-    if moment <= segment.peak:
-        fraction = (moment - segment.rise) / (segment.peak - segment.rise)
-    else:
-        fraction = (segment.end - moment) / (segment.end - segment.peak)
-    return segment.low + min(max(fraction, 0.0), 1.0) * (segment.high - segment.low)
-
-
 def segment_trip(time, hit, values, segment, half, max_split):
     """Mean of the values at HIT's rise and at its fall on one ramp, that
     takes HIT up and back down, and the distance between the two."""

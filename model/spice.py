@@ -63,17 +63,22 @@ def models_folder(header_text):
 # 5 to 10 s. A nodeset of a solution at rest in the same state lets the
 # later ones converge in a few iterations, and the nodes that differ in a
 # deck are released after the first iterations.
-def nodeset(text, exclude=()):
-    """.nodeset lines from a wrnodev file, leaving out the excluded nodes."""
-    lines = []
+def node_voltages(text):
+    """(node, voltage as written) of each line of a wrnodev file."""
+    found = []
     for line in text.splitlines():
         if not line.strip() or line.startswith("*"):
             continue
         match = re.fullmatch(rf"\.ic\s+v\(([^()\s]+)\)\s*=\s*({NUMBER})\s*", line)
         if not match:
             raise SimulationError(f"unreadable node line: {line[:60]!r}")
-        if match[1].lower() not in exclude:
-            lines.append(f".nodeset v({match[1]}) = {match[2]}")
+        found.append((match[1], match[2]))
+    return found
+
+
+def nodeset(text, exclude=()):
+    """.nodeset lines from a wrnodev file, leaving out the excluded nodes."""
+    lines = [f".nodeset v({node}) = {volts}" for node, volts in node_voltages(text) if node.lower() not in exclude]
     if len(lines) < 10:
         raise SimulationError(f"the rest solution holds {len(lines)} nodes")
     return "\n".join(lines) + "\n"
@@ -127,3 +132,13 @@ def crossings(time, values, level):
         moment = float(time[index] + fraction * (time[index + 1] - time[index]))
         (rises if above[index + 1] else falls).append(moment)
     return rises, falls
+
+
+def level_at(segment, moment):
+    """The ramped source at that moment of its segment, which rises from low
+    to high between rise and peak and falls back by its end."""
+    if moment <= segment.peak:
+        fraction = (moment - segment.rise) / (segment.peak - segment.rise)
+    else:
+        fraction = (segment.end - moment) / (segment.end - segment.peak)
+    return segment.low + min(max(fraction, 0.0), 1.0) * (segment.high - segment.low)

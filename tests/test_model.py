@@ -324,7 +324,7 @@ def test_sweep_whose_vth_step_did_nothing_fails():
 def ramp_case(up=0.420, down=0.418):
     segment = sensitivity.ramp_plan([8], 0.40, 0.44, 20e-3 / 1e-6, 0.1e-6)[0]
     time = np.linspace(0.0, segment.end + 0.1e-6, 20001)
-    level = np.array([sensitivity.level_at(segment, moment) for moment in time])
+    level = np.array([sensitivity.spice.level_at(segment, moment) for moment in time])
     rising = time <= segment.peak
     hit = np.where((rising & (level > up)) | (~rising & (level > down)), 1.2, 0.0)
     return time, hit, level, segment

@@ -83,8 +83,8 @@ def ramp(trim, trip, lag=20e-9, code=8, low=-0.015, high=0.095):
     """A ramp of the plan whose comparator trips at the given vshift, a lag late both ways."""
     segment = trim.ramp_plan([(code, low, high)], trim.RATE, start=0.5e-6)[0]
     time = np.linspace(0.0, segment.end, 200001)
-    shift = np.array([trim.shift_at(segment, moment) if moment >= segment.rise else low for moment in time])
-    late = np.array([trim.shift_at(segment, moment - lag) if moment - lag >= segment.rise else low for moment in time])
+    shift = np.array([trim.spice.level_at(segment, moment) if moment >= segment.rise else low for moment in time])
+    late = np.array([trim.spice.level_at(segment, moment - lag) if moment - lag >= segment.rise else low for moment in time])
     hit = np.where(late > trip, 1.2, 0.0)
     return segment, time, hit, BASE + shift
 
