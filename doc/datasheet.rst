@@ -125,8 +125,7 @@ comparator cores extracted and the other cells on their schematics.
 
 A hit is missed unless HIT rises exactly once and the CSA output is back
 within 1 ke- of its baseline 60 ns (range 1) or 100 ns (range 2) after the
-charge arrives. At 1.32 V the power at rest rises to 51.6 uW (ff, -20 C) and
-54.6 uW (ff, 70 C) with wcs resistors (Crossings and leakage).
+charge arrives.
 
 Threshold and trim
 ------------------
@@ -290,6 +289,8 @@ defaults:
    * - RSTEN
      - 1
      - reset enabled, so the channel reaches its rest point at power-up
+       while VTH lies above its baseline (with VTH under it the pixel resets
+       without end until RSTEN is written low)
    * - MASK
      - 1
      - HIT held low

@@ -31,16 +31,18 @@ does not have to pull it back from the rail.
 
 The delay takes the comparator's decision ahead of the MASK gate, so a masked
 pixel still resets and reaches its rest point at power-up, while its HIT
-stays low. From HIT's rise until the reset current switches on (HOLD), the
-comparator's trip point is lowered by about 400 e-, so a small hit that sits
-near the threshold fires once. While the reset runs, the trip point is raised
-by a current sink on the pair's source, so the reset current is steered away
-early by the charge that still flows after the comparator falls. The raise is
-82 mV at the pair's sources in range 1 and 33 mV in range 2, because the sink
-current is a reference voltage over an rppd matched to the degeneration. A
-PMOS capacitor on the same source gives the raise a rise time of a few ns,
-like the reset ramp at the CSA output, so a hit just over the threshold does
-not fire twice.
+stays low. This holds while VTH lies above the pixel's baseline. With VTH
+under it, a pixel in the reset defaults resets without end and draws more
+than at rest until it is written with RSTEN low. From HIT's rise until the
+reset current switches on (HOLD), the comparator's trip point is lowered by
+about 400 e-, so a small hit that sits near the threshold fires once. While
+the reset runs, the trip point is raised by a current sink on the pair's
+source, so the reset current is steered away early by the charge that still
+flows after the comparator falls. The raise is 82 mV at the pair's sources in
+range 1 and 33 mV in range 2, because the sink current is a reference voltage
+over an rppd matched to the degeneration. A PMOS capacitor on the same source
+gives the raise a rise time of a few ns, like the reset ramp at the CSA
+output, so a hit just over the threshold does not fire twice.
 
 A hot pixel is written masked with RSTEN low. The first stage's output is
 then pulled to VDD and its clamp is turned off, so the second stage is off
