@@ -33,7 +33,7 @@ Rcp vcasp_r VCASP 5k
 Ccp VCASP VSS 300f
 
 * reset source, replica is 10 copies of XM12 at 450 nA for 45 nA
-XMBR vbrst_r vbrst_r VDD VDD sg13_lv_pmos w=1u l=4u ng=1 m=10
+XMBR vbrst_r vbrst_r VDD VDD sg13_lv_pmos w=1u l=8u ng=1 m=10
 Bbr vbrst_r VSS i={450n*min(1, 1.1*v(VDD, VSS)/vdd)}
 Rbr vbrst_r VBRST 5k
 Cbr VBRST VSS 300f
@@ -81,9 +81,9 @@ rbdac vbdac_diode VBDAC 5k
 cbdac VBDAC VDD 300f
 
 * RESETDELAY STARVING BIAS
-* 1 uA into a w=1u l=2u replica, the pixel device is w=1.25u, so it sinks 1.25 uA
+* 1 uA into a w=2u l=4u replica, the pixel device is w=2.2u, so it sinks 1.1 uA
 Bbdly_ref VDD vbdly_ref i={1u*min(1, 1.1*v(VDD, VSS)/vdd)}
-XMbdly_ref vbdly_ref vbdly_ref VSS VSS sg13_lv_nmos w=1u l=2u ng=1 m=1
+XMbdly_ref vbdly_ref vbdly_ref VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
 Rbdly vbdly_ref VBDLY 5k
 Cbdly VBDLY VSS 300f
 

@@ -296,6 +296,11 @@ fix and the row that now covers each finding.
      - serious
      - The feedthrough case is a bench of its own with its own bias.
      - recovery rows on the channel alone; row feedthrough
+   * - E6
+     - A trimmed sample was 1035 e- off baseline at 60 ns (ss_hot).
+     - minor
+     - Reset source 1u/8u and delay sink 2.2u/4u, replicas alike.
+     - row trim_recovery_spread (mean plus three sigma, ss_cold and ss_hot)
    * - m11
      - The hold_dip rows cannot fail the way D2 described, because RSTEN low
        holds HOLD low during the long decision.

@@ -589,3 +589,43 @@ area, and a hand run of the trim bench at ss_cold (40 samples, `signoff sim
 signoff/pixel.toml trim --corner ss_cold --samples 40`) gave 191.3 e- rms.
 The larger I_FB gate raised the ENC at ss_hot from 138 to 147 e- rms, and
 the range-1 gain there rose from 27.0 to 27.6 uV/e-.
+
+Recovery through mismatch too close to 1 ke-
+--------------------------------------------
+
+At ss_hot the reset of a 10 ke- hit ends about 55 ns after the charge
+arrives, and the CSA output, which lags the reset ramp by about 4 ns, is
+still falling at 60 ns. Through mismatch the reset delay and the reset
+current spread, so the residual at 60 ns spread with them. On commit
+a29dc27 the row trim_recovery_spread (mean plus three sigma of 40 trimmed
+samples) gave 833 e- at ss_cold and 945 e- at ss_hot, and another draw at
+ss_hot (`--seed 2`) missed it with 1083 e- (mean 563 e-, sigma 173 e-).
+The spread came mostly from the reset source M12 (1u/4u, moderate
+inversion) and the delay sink M3 with its replica (1.25u/2u and 1u/2u).
+Runs are `signoff sim signoff/pixel.toml trim --corner ss_cold,ss_hot
+--samples 40` on the extracted cores unless said otherwise:
+
+1. A reset current of 50 nA instead of 45 nA ends the ramp earlier (10 ke-
+   residual 20 e- at ss_hot, recovery bench), but the shortest reset of a
+   1.5 ke- hit then left it 1040 e- under its baseline at ss_hot, which
+   missed the function row (hits bench).
+2. M12 at 4u/4u (W/L of 1, weak inversion) with its replica alike, and M3 at
+   2.2u/4u: ss_cold 1102 e-, ss_hot 911 e-. The deeper inversion and the
+   larger drain started the ramp later, and the comparator fell 0.3 to
+   0.9 ns later at every corner (recovery bench).
+3. M12 at 1u/8u, with IN rerouted on Metal4 over its drain: the extracted
+   IN-RSTB coupling went from 30 to 103 aF, so the 10 ke- hit landed 478 e-
+   under its baseline and the comparator fell 1.5 ns later at tt.
+4. The same with M12's drain at its west end and X on a 13 um Metal4 wire:
+   the RSTB-X coupling went from 76 to 171 aF, and the feedthrough row read
+   -357 e- at ss_cold (limit 300 e-).
+
+M3 at 2.5u/4u on a 1.25 uA mirror gave 12.5 ns of delay instead of 15 ns
+(schematic), so it is 2.2u/4u on a 2u/4u replica (1.1 uA, 14.8 to 15.2 ns).
+With only that change the row gave 788 e- at ss_cold and 847 e- at ss_hot.
+The fix adds M12 at 1u/8u with its replica alike, its drain at the east end,
+and IN leaving the feedback plate on Metal5 east of that drain, so that
+neither X nor IN crosses a switched line. The row then gives 614 e- at
+ss_cold and 725 e- at ss_hot (mean 443 e-, sigma 94 e-), and 799 e- on the
+`--seed 2` draw. The 1.5 ke- hit of the hits bench lands 892 e- under its
+baseline at ss_hot against 846 e- before.

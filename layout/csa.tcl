@@ -220,11 +220,13 @@ via 3 21.385 17.925
 wire m3 0.2 21.385 17.925 21.385 19.2
 wire m3 0.3 13.855 19.2 21.385 19.2
 
-# IN rises on Metal5 at the east end of the plate.
-rect m5 25.4 [expr {$cy + 1.0}] 25.8 20.8
-via 4 25.6 20.6
-rect m4 25.4 20.4 25.8 20.8
-via 3 25.6 20.6
+# IN leaves the east end of the plate on Metal5 and rises east of the reset
+# source's drain, so that X stays short and crosses no IN wire.
+rect m5 25.4 [expr {$cy + 1.0}] 27.8 [expr {$cy + 1.4}]
+rect m5 27.4 [expr {$cy + 1.0}] 27.8 20.8
+via 4 27.6 20.6
+rect m4 27.4 20.4 27.8 20.8
+via 3 27.6 20.6
 
 # SWITCHES
 # One row over the second: the inverters' PMOS devices in a west n-well,
@@ -243,10 +245,10 @@ device M17 sg13_lv_nmos 9.6 $y4 {*}$small
 device M7 sg13_lv_nmos 13.6 $y4 {*}$small
 device M5 sg13_lv_nmos 15.0 $y4 {*}$small
 device M6 sg13_lv_pmos 16.9 $y4 {*}$small
-device M12 sg13_lv_pmos 21.2 $y4 w 1 l 4 nf 1 guard 1
-device M15 sg13_lv_pmos 26.4 $y4 {*}$tiny
-device M13 sg13_lv_pmos 28.0 $y4 {*}$tiny
-device M14 sg13_lv_pmos 29.6 $y4 {*}$tiny
+device M12 sg13_lv_pmos 22.8 $y4 w 1 l 8 nf 1 guard 1
+device M15 sg13_lv_pmos 28.8 $y4 {*}$tiny
+device M13 sg13_lv_pmos 30.4 $y4 {*}$tiny
+device M14 sg13_lv_pmos 32.0 $y4 {*}$tiny
 rect nwell 0.3 16.6 4.3 22.2
 rect nwell 16.0 16.6 33.0 22.2
 
@@ -306,16 +308,16 @@ wire m3 0.2 5.0 16.95 5.0 19.0
 wire m3 0.2 5.0 17.7 19.35 17.7
 rect m1 19.15 17.1 19.55 20.15
 stack 19.35 17.7 1 3
-rect m1 18.5 [expr {$y4 - 0.3}] 18.95 [expr {$y4 + 0.3}]
+rect m1 18.1 [expr {$y4 - 0.3}] 18.55 [expr {$y4 + 0.3}]
 
 # X between the source, the steering switch and the dump switch
-foreach x {23.39 28.285 29.315} {sd $x $y4 19.9; via 3 $x 19.9}
-wire m4 0.2 23.39 19.9 29.315 19.9
-sd 29.885 $y4 19.4
+foreach x {26.99 30.685 31.715} {sd $x $y4 19.9; via 3 $x 19.9}
+wire m4 0.2 26.99 19.9 31.715 19.9
+sd 32.285 $y4 19.4
 
 # IN from the steering switch and the dummy to the bottom plate
-foreach x {26.115 26.685 27.715} {sd $x $y4 20.6}
-wire m3 0.3 25.6 20.6 27.715 20.6
+foreach x {28.515 29.085 30.115} {sd $x $y4 20.6}
+wire m3 0.3 27.6 20.6 30.115 20.6
 
 # VSS of M8 and M10 down on M2 to the ring of M2
 wire m2 0.2 6.345 $y4 6.345 18.0
@@ -357,9 +359,9 @@ foreach {net y} $tracks {
 
 # PORTS
 # VBRST is the reset source's gate stub, repeated in the top cell.
-rect m2 20.8 21.775 21.6 22.065
+rect m2 22.4 21.775 23.2 22.065
 foreach {name layer x y} {
-    IN m5 25.6 19.0
+    IN m5 27.6 19.0
     GATE m2 33.3 14.59
     OUT m3 10.0 15.3
     RANGE m4 1.4 22.85
@@ -368,8 +370,8 @@ foreach {name layer x y} {
     VCASN m4 11.95 14.59
     VCASP m4 8.285 14.59
     VBP m4 2.46 14.59
-    VBRST m2 21.2 21.92
-    VDUMP m3 29.885 19.6
+    VBRST m2 22.8 21.92
+    VDUMP m3 32.285 19.6
     VBL m3 13.345 18.9
     VDD m3 29.0 13.39
     VSS m3 14.5 1.75

@@ -21,7 +21,7 @@ T {holds F2 at VBL in range 1, minimum size.
 OUT rests at VBL, so a range write moves no charge onto IN.} 810 -190 0 0 0.2 0.2 {}
 T {range inverter, minimum size} 810 -70 0 0 0.2 0.2 {}
 T {RESET} 1250 -760 0 0 0.4 0.4 {}
-T {45 nA, always on, L 4 um for output resistance} 1360 -670 0 0 0.2 0.2 {}
+T {45 nA, always on, L 8 um for output resistance and so the ramp spreads little} 1360 -670 0 0 0.2 0.2 {}
 T {minimum size, every edge puts its channel charge on IN} 1360 -550 0 0 0.2 0.2 {}
 T {minimum size like M13} 1360 -430 0 0 0.2 0.2 {}
 T {dummy, returns the charge M13 injects} 1360 -310 0 0 0.2 0.2 {}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 700 60 0 0 {name=l45 sig_type=std_logic lab=RANGE}
 C {lab_pin.sym} 740 30 0 1 {name=l46 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 60 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 90 0 1 {name=l48 sig_type=std_logic lab=RANGEB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1270 -660 0 0 {name=M12 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1270 -660 0 0 {name=M12 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1250 -660 0 0 {name=l49 sig_type=std_logic lab=VBRST}
 C {lab_pin.sym} 1290 -690 0 1 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1290 -660 0 1 {name=l51 sig_type=std_logic lab=VDD}

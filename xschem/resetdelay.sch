@@ -7,8 +7,8 @@ E {}
 T {STARVED INVERTER} 200 -620 0 0 0.4 0.4 {}
 T {fast recharge when IN falls} 300 -560 0 0 0.2 0.2 {}
 T {off at rest, so no idle current} 300 -440 0 0 0.2 0.2 {}
-T {starving mirror of the VBDLY replica, 1.25:1 on a 1 uA reference} 300 -300 0 0 0.2 0.2 {}
-T {L 2 um to match the replica over the ramp} 300 -280 0 0 0.2 0.2 {}
+T {starving mirror of the VBDLY replica, 1.1:1 on a 1 uA reference} 300 -300 0 0 0.2 0.2 {}
+T {8.8 um2 of gate so the delay spreads little, sized for 15 ns} 300 -280 0 0 0.2 0.2 {}
 T {SCHMITT TRIGGER} 700 -620 0 0 0.4 0.4 {}
 T {feedback, snaps FIRE high} 1000 -270 0 0 0.2 0.2 {}
 T {latch, pulls SLOW down once FIRE rises} 1000 -370 0 0 0.2 0.2 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 220 -400 0 0 {name=l5 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 260 -430 0 1 {name=l6 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 260 -400 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 260 -370 0 1 {name=l8 sig_type=std_logic lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 -300 0 0 {name=M3 l=2u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -300 0 0 {name=M3 l=4u w=2.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -300 0 0 {name=l9 sig_type=std_logic lab=VBDLY}
 C {lab_pin.sym} 260 -330 0 1 {name=l10 sig_type=std_logic lab=SINK}
 C {lab_pin.sym} 260 -300 0 1 {name=l11 sig_type=std_logic lab=VSS}
