@@ -15,11 +15,11 @@ Each figure below is marked by where it comes from:
 
 - extracted: the csa and comparator cores extracted from their layouts by
   Magic, the other cells on their schematics, from the CI run of commit
-  0200312 (``signoff run signoff/pixel.toml``), which covers tt, ss and ff at
+  f99a8be (``signoff run signoff/pixel.toml``), which covers tt, ss and ff at
   1.08 and 1.32 V, -20 and 70 C, unless a figure names another run;
 - model: the Python model of the channel, fitted on transistor runs at the
-  same corner (Channel model). Its 5 ke- range-1 peak lies within 1.42 % of
-  the transistors' at tt and within 2.06 % at every corner (worst ss_cold,
+  same corner (Channel model). Its 5 ke- range-1 peak lies within 1.43 % of
+  the transistors' at tt and within 2.07 % at every corner (worst ss_cold,
   limit 5 %, the same CI run).
 
 Ranges
@@ -56,7 +56,7 @@ commit c80a44a). The same VTH places the range-2 threshold near 2 ke-.
 Electrical figures
 ------------------
 
-Every figure comes from the CI run of commit 0200312, with the csa and
+Every figure comes from the CI run of commit f99a8be, with the csa and
 comparator cores extracted and the other cells on their schematics.
 
 .. list-table::
@@ -80,16 +80,16 @@ comparator cores extracted and the other cells on their schematics.
      - 147 (ss_hot)
    * - Comparator low after a 10 ke- range-1 hit
      - at most 60 ns
-     - 53.9
-     - 55.7 (ss_cold)
+     - 53.6
+     - 55.4 (ss_cold)
    * - CSA output from baseline 60 ns after that hit
      - at most 1000 e-
-     - 227
-     - 532 (ss_hot)
+     - 190
+     - 454 (ss_hot)
    * - Loop phase margin, range 1 and range 2
      - at least 50 deg
-     - 79.6, 65.3
-     - 77.9 (ff_cold), 63.1 (ss_cold)
+     - 79.7, 65.4
+     - 78.0 (ff_cold), 63.2 (ss_cold)
    * - Start-up from either rail, reset defaults
      - at most 20 us
      - 7.72
@@ -113,7 +113,7 @@ comparator cores extracted and the other cells on their schematics.
    * - Peak nonlinearity, 10 ke- range 1 and 20 ke- range 2
      - at most 10 %
      - 4.4
-     - 4.7 (ff_cold)
+     - 4.6 (ff_cold)
    * - Missed hits, 1.5 to 10 ke- range 1, 5 and 20 ke- range 2
      - 0
      - 0
@@ -142,8 +142,8 @@ the trip point by enough overdrive for the comparator to decide before the
 weak feedback takes it away, so the hit threshold lies above the DC one. At
 a DC threshold of 1.0 ke- (code 8, reset on, range 1) the hit threshold is
 1170 e- at tt and 1170 to 1190 e- over the corners (CI run of commit
-0200312). The full charge sweep of row
-function_typical runs at a DC threshold of 600 e-.
+f99a8be). The full charge sweep of row function_typical runs at a DC
+threshold of 600 e-.
 
 .. image:: datasheet_trim.png
 
@@ -157,11 +157,11 @@ for 1.0 ke- at code 8 (extracted, tt, the same run as the CSA plot).
      - ss_cold (extracted)
      - ss_hot (extracted)
    * - Untrimmed spread, 40 mismatch samples
-     - 191.3 e- rms
-     - 186.1 e- rms
+     - 191.4 e- rms
+     - 186.6 e- rms
    * - Worst trimmed error from 1.0 ke-
      - 83 e-
-     - 90 e-
+     - 88 e-
    * - Codes used
      - 5 to 10
      - 5 to 9
@@ -169,11 +169,14 @@ for 1.0 ke- at code 8 (extracted, tt, the same run as the CSA plot).
      - 40 of 40
      - 40 of 40
    * - 10 ke- hit at the trimmed code, latest comparator fall (limit 60 ns)
-     - 58.1 ns
-     - 57.3 ns
+     - 57.1 ns
+     - 56.2 ns
    * - Same, largest distance from baseline at 60 ns (limit 1 ke-)
-     - 680 e-
-     - 851 e-
+     - 536 e-
+     - 655 e-
+   * - Same distance, mean plus three sigma over the samples (limit 1 ke-)
+     - 614 e-
+     - 725 e-
 
 The trim figures come from the same CI run, 40 samples at each corner.
 
@@ -183,8 +186,8 @@ S-curves of the 8x8 matrix at a 1.0 ke- threshold before and after trim
 (model, tt, ``make matrix`` on the previous comparator; Channel model gives
 the run). The model now weights each device's mismatch by its simulated
 sensitivity and centres its S-curves on its own firing threshold. Its
-untrimmed spread on the present comparator is 131.6 e- rms at tt and
-149.6 e- rms at ss_cold (CI run of commit 0200312), about a fifth under the
+untrimmed spread on the present comparator is 131.7 e- rms at tt and
+149.6 e- rms at ss_cold (CI run of commit f99a8be), about a fifth under the
 trim bench's, and the plot has not been drawn again since.
 
 Timing
@@ -196,19 +199,20 @@ HIT's delay after the charge arrives against the charge, range 1 at a 1.0 ke-
 threshold and range 2 at the same VTH (extracted, tt, the same run as the CSA
 plot). The model's time walk over 1 to 20 ke- is in Channel model.
 
-The reset starts 15.1 ns after HIT rises at tt, and 15.0 to 15.5 ns over
-the corners (recovery bench, CI run of commit 0200312). The 10 ke- range-1
-hit lands between -311 e- (ff_hot) and +8 e- (ss_hot) of its baseline. While the reset runs, the trip point is raised by 82 mV
-at the pair's sources in range 1 and 33 mV in range 2, so the reset stops
-early by the charge that still flows after the comparator falls.
+The reset starts 14.9 ns after HIT rises at tt, and 14.8 to 15.2 ns over
+the corners (recovery bench, CI run of commit f99a8be). The 10 ke- range-1
+hit lands between -328 e- (ff_hot) and -13 e- (ss_hot) of its baseline.
+While the reset runs, the trip point is raised by 82 mV at the pair's
+sources in range 1 and 33 mV in range 2, so the reset stops early by the
+charge that still flows after the comparator falls.
 
 Matrix supplies
 ---------------
 
 Every pixel's reset source runs at all times, and between resets its current
 flows into VDUMP, so the periphery's VDUMP driver must sink it at a level
-near the CSA input's. The power bench gives 45.1 nA a pixel at tt (extracted,
-commit be2234e).
+near the CSA input's. The power bench gives 45.0 nA a pixel at tt (extracted,
+CI run of commit f99a8be).
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +220,7 @@ commit be2234e).
    * - Pixels
      - VDUMP sink current
    * - 1
-     - 45.1 nA
+     - 45.0 nA
    * - 64 (8 x 8)
      - 2.88 uA
    * - 262,144 (512 x 512)
@@ -298,7 +302,7 @@ defaults:
 A hot pixel is written masked with RSTEN low. The first stage's output is
 then pulled to VDD, so the second stage is off whatever the threshold, and
 the channel draws at most 40.5 uW at tt with its threshold 0.5 ke- over its
-baseline, at it, 0.5 ke- or 2 ke- under it (CI run of commit 0200312),
+baseline, at it, 0.5 ke- or 2 ke- under it (CI run of commit f99a8be),
 within the power limit.
 
 The register's figures come from the CI run of commit 0f0e6a6: the

@@ -626,6 +626,8 @@ With only that change the row gave 788 e- at ss_cold and 847 e- at ss_hot.
 The fix adds M12 at 1u/8u with its replica alike, its drain at the east end,
 and IN leaving the feedback plate on Metal5 east of that drain, so that
 neither X nor IN crosses a switched line. The row then gives 614 e- at
-ss_cold and 725 e- at ss_hot (mean 443 e-, sigma 94 e-), and 799 e- on the
-`--seed 2` draw. The 1.5 ke- hit of the hits bench lands 892 e- under its
-baseline at ss_hot against 846 e- before.
+ss_cold and 725 e- at ss_hot (mean 443 e-, sigma 94 e-, CI run of commit
+f99a8be), and 799 e- on the `--seed 2` draw. In the same CI run the nominal
+10 ke- hit is low after 55.4 ns at ss_cold (55.7 ns before), so the margin
+row recovery_margin stays pending, and the 1.5 ke- hit of the hits bench
+lands 892 e- under its baseline at ss_hot against 846 e- before.

@@ -53,8 +53,8 @@ whatever the threshold, and the channel draws no more than at rest.
 The table gives every row of the specification and of our own
 configuration, at the typical corner (tt, 1.2 V, 27 C) and at the worst of
 the five corners (tt, and ss and ff at 1.08 V and 1.32 V, -20 C and 70 C).
-Every figure comes from the CI run of commit 0200312 (.ci/run in a fresh
-clone with an empty HOME, 1757 s on this machine's 8 cores, SIGNOFF PASS
+Every figure comes from the CI run of commit f99a8be (.ci/run in a fresh
+clone with an empty HOME, 785 s on this machine's 8 cores, SIGNOFF PASS
 for csa and comparator and SIGNOFF OPEN for pixel), with the csa and
 comparator cores extracted from their layouts by Magic. The other four
 cells are still schematics, so signoff labels these rows "on the
@@ -66,23 +66,24 @@ schematic".
 | Range-2 gain over range-1 gain | 0.45 to 0.55 | 0.478 | 0.477 (ff_cold) | 0.027 |
 | ENC, range 1, reset off (from .noise) | at most 180 e- rms | 138 | 147 (ss_hot) | 33 e- |
 | ENC stretch goal | at most 120 e- rms | 138 | 147 (ss_hot) | missed by 27 e- |
-| Comparator low after a 10 ke- hit | at most 60 ns | 53.9 | 55.7 (ss_cold) | 4.3 ns |
-| Same, own margin row | at most 54 ns | 53.9 | 55.7 (ss_cold) | missed by 1.7 ns (pending) |
-| CSA output from baseline at 60 ns | at most 1000 e- | 227 | 532 (ss_hot) | 468 e- |
-| Loop phase margin, range 1 | at least 50 deg | 79.6 | 77.9 (ff_cold) | 28 deg |
-| Loop phase margin, range 2 | at least 50 deg | 65.3 | 63.1 (ss_cold) | 13 deg |
+| Comparator low after a 10 ke- hit | at most 60 ns | 53.6 | 55.4 (ss_cold) | 4.6 ns |
+| Same, own margin row | at most 54 ns | 53.6 | 55.4 (ss_cold) | missed by 1.4 ns (pending) |
+| CSA output from baseline at 60 ns | at most 1000 e- | 190 | 454 (ss_hot) | 546 e- |
+| Loop phase margin, range 1 | at least 50 deg | 79.7 | 78.0 (ff_cold) | 28 deg |
+| Loop phase margin, range 2 | at least 50 deg | 65.4 | 63.2 (ss_cold) | 13 deg |
 | Start-up from either rail, reset configuration | at most 20 us | 7.72 | 8.78 (ss_cold) | 11 us |
 | Trim yield, 40 mismatch samples within 150 e- of 1.0 ke- | at least 0.95 | | 1.0 (ss_cold and ss_hot) | 2 samples |
-| Untrimmed spread, 40 samples (own) | at most 220 e- rms | | 191.3 (ss_cold) | 28.7 e- |
-| 10 ke- hit at the trimmed code, every sample low by (own) | at most 60 ns | | 58.1 (ss_cold) | 1.9 ns |
-| Same, every sample back within (own) | at most 1000 e- | | 851 (ss_hot) | 149 e- |
+| Untrimmed spread, 40 samples (own) | at most 220 e- rms | | 191.4 (ss_cold) | 28.6 e- |
+| 10 ke- hit at the trimmed code, every sample low by (own) | at most 60 ns | | 57.1 (ss_cold) | 2.9 ns |
+| Same, every sample back within (own) | at most 1000 e- | | 655 (ss_hot) | 345 e- |
+| Same, mean plus three sigma of the 40 samples (own) | at most 1000 e- | | 725 (ss_hot) | 275 e- |
 | Power at rest | at most 50 uW | 41.1 | tt only | 8.9 uW |
 | Time walk, 2 to 10 ke- at 1.0 ke- (stretch) | at most 12 ns | 7.6 | 8.7 (ss_hot) | 3.3 ns |
 | Missed hits, 1.5 to 10 ke- and 5, 20 ke- | 0 | 0 | 0 (every corner) | |
-| Peak nonlinearity, 10 ke- and 20 ke- | at most 10 % | 4.4 | 4.7 (ff_cold) | 5.3 % |
+| Peak nonlinearity, 10 ke- and 20 ke- | at most 10 % | 4.4 | 4.6 (ff_cold) | 5.4 % |
 | Missed hits, 1 to 10 ke- and 2 to 20 ke- | 0 | 0 | tt only | |
 | Hit threshold less DC threshold, 1.0 ke- at code 8 (own) | -150 to 150 e- | 170 | 190 (ss_cold, ss_hot) | missed by 40 e- (pending) |
-| Feedthrough of the reset switch's edges (own) | -300 to 300 e- | 12 | -194 (ss_cold) | 106 e- |
+| Feedthrough of the reset switch's edges (own) | -300 to 300 e- | 52 | 172 (ff_cold) | 128 e- |
 | 1.5 ke- hit with a 400 e- dip fires once (own) | exactly 1 | 1 | 1 (every corner) | |
 | RANGE written both ways with no hit, HIT rises (own) | 0 | 0 | 0 (every corner) | |
 | Hot pixel, masked with RSTEN low, at four thresholds (own) | at most 50 uW | 40.5 | tt only | 9.5 uW |
@@ -91,7 +92,7 @@ schematic".
 | First-stage gain of the drawn comparator (own) | at least 10 | 13.4 | 10.08 (ff_hot) | 0.08 |
 | Drawn comparator decisions at codes 0, 8 and 15 | 0 wrong | 0 | 0 (every corner) | |
 | Drawn csa range-1 gain | at least 25 uV/e- | 29.1 | 26.8 (ss_hot) | 1.8 uV/e- |
-| Model's 5 ke- range-1 peak against the transistors | at most 5 % | 1.42 | 2.06 (ss_cold) | 2.9 % |
+| Model's 5 ke- range-1 peak against the transistors | at most 5 % | 1.43 | 2.07 (ss_cold) | 2.9 % |
 | Configuration logic, self-checking bench failures | 0 | 0 | RTL, no corner | |
 | Configuration logic, outputs unknown after reset | 0 | 0 | RTL, no corner | |
 | Routed configuration logic, setup slack | at least 0 ns | 16.87 | slow and fast, 5% derate | 16.87 ns |
@@ -99,13 +100,15 @@ schematic".
 | Routed configuration logic, routing and antenna violations | 0 | 0 | | |
 
 The trim rows take 40 samples at ss_cold and at ss_hot. Every sample trims
-to within 90 e- of 1.0 ke-, with codes 5 to 10 at ss_cold and 5 to 9 at
-ss_hot, and the untrimmed threshold has a spread of 191.3 e- rms at ss_cold
-and 186.1 e- rms at ss_hot (328 and 306 e- rms with the previous comparator).
-Each sample places VTH itself on the mismatch-free channel of its corner,
-and a sample took 50 s on average in that run. The model gives an untrimmed
-spread of 149.6 e- rms at ss_cold and 145.4 e- rms at ss_hot, about a fifth
-under the trim bench's (doc/model.rst).
+to within 88 e- of 1.0 ke-, with codes 5 to 10 at ss_cold and 5 to 9 at
+ss_hot, and the untrimmed threshold has a spread of 191.4 e- rms at ss_cold
+and 186.6 e- rms at ss_hot (328 and 306 e- rms with the previous comparator).
+The 10 ke- hit at each sample's trimmed code is back within 536 e- (ss_cold)
+and 655 e- (ss_hot) of its baseline at 60 ns, with a mean of 282 and 443 e-
+and a sigma of 111 and 94 e-. Each sample places VTH itself on the
+mismatch-free channel of its corner, and a sample took 26 s on average in
+that run. The model gives an untrimmed spread of 149.6 e- rms at ss_cold and
+145.5 e- rms at ss_hot, about a fifth under the trim bench's (doc/model.rst).
 
 Two thresholds matter to a user. The DC threshold, the comparator's trip
 point less the baseline over the gain, is what the benches place VTH for and
