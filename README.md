@@ -99,16 +99,16 @@ schematic".
 | Routed configuration logic, hold slack | at least 0 ns | 0.103 | slow and fast, 5% derate | 0.103 ns |
 | Routed configuration logic, routing and antenna violations | 0 | 0 | | |
 
-The trim rows take 40 samples at ss_cold and at ss_hot. Every sample trims
-to within 88 e- of 1.0 ke-, with codes 5 to 10 at ss_cold and 5 to 9 at
-ss_hot, and the untrimmed threshold has a spread of 191.4 e- rms at ss_cold
-and 186.6 e- rms at ss_hot (328 and 306 e- rms with the previous comparator).
-The 10 ke- hit at each sample's trimmed code is back within 536 e- (ss_cold)
-and 655 e- (ss_hot) of its baseline at 60 ns, with a mean of 282 and 443 e-
-and a sigma of 111 and 94 e-. Each sample places VTH itself on the
-mismatch-free channel of its corner, and a sample took 26 s on average in
-that run. The model gives an untrimmed spread of 149.6 e- rms at ss_cold and
-145.5 e- rms at ss_hot, about a fifth under the trim bench's (doc/model.rst).
+The trim rows take 40 samples at ss_cold and at ss_hot. Every sample trims to
+within 88 e- of 1.0 ke-, with codes 5 to 10 at ss_cold and 5 to 9 at ss_hot,
+and the untrimmed threshold has a spread of 191.4 e- rms at ss_cold and 186.6
+e- rms at ss_hot (328 and 306 e- rms with the previous comparator). The
+residual of the 10 ke- hit at each sample's trimmed code has a mean of 282 e-
+at ss_cold and 443 e- at ss_hot, with a sigma of 111 and 94 e-. Each sample
+places VTH itself on the mismatch-free channel of its corner, and a sample
+took 26 s on average in that run. The model gives an untrimmed spread of
+149.6 e- rms at ss_cold and 145.5 e- rms at ss_hot, about a fifth under the
+trim bench's (doc/model.rst).
 
 Two thresholds matter to a user. The DC threshold, the comparator's trip
 point less the baseline over the gain, is what the benches place VTH for and
